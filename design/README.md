@@ -1,0 +1,22 @@
+# Sizing
+
+Transistors are sized with gm/ID. `gmid_sweep.py` runs ngspice on nfet_01v8, pfet_01v8 and pfet_01v8_lvt (tt, 27 C, one finger with W = 5 um, |Vds| = 0.45 V, Vsb = 0, |Vgs| from 0 to 1.8 V in 10 mV steps) and writes one table per device to `tables/`. The sweep takes a few seconds. `sizes.py` reads the targets in its `TARGETS` list, computes W with `gmid.py`, prints the sizes and writes `sizes.csv`. `tests/test_sizes.py` then checks every row against `ip/<block>.spice`.
+
+```
+python3 design/gmid_sweep.py     # tables, add --work DIR to keep the decks and logs
+python3 design/sizes.py          # sizes.csv
+```
+
+| Column | Unit | Meaning |
+|---|---|---|
+| l | um | channel length |
+| vgs | V | \|Vgs\| |
+| id | A | \|Id\| of the 5 um device |
+| gm_id | 1/V | gm/ID |
+| id_w | A/um | current density |
+| gm_gds | | intrinsic gain |
+| vdsat | V | BSIM4 vdsat |
+| ft | Hz | gm / (2 pi Cgg), with the overlap caps included in Cgg |
+| noise | V^2 um^2/Hz | gate-referred flicker PSD at 1 Hz times W L |
+
+Each target row gives either gm/ID and the drain current, or W directly for a switch or a mirror ratio. W is rounded to 0.01 um with a 0.42 um minimum, and every row needs a reason. For example, `gmid.width("nfet_01v8", 2, 10, 5e-6)` returns about 2.07 um, and `gmid.lookup(...)` gives Vgs, Vdsat, ft, gm/gds and noise at the same point. Lookups use only the strong-inversion side of the gm/ID peak. Note that pfet_01v8 has a shoulder in moderate inversion (gm/ID of about 17.2 to 17.6 1/V at L of 2 um and above), and every device is flat near its peak, so a gm/ID that is reached at more than one Vgs is refused rather than guessed. Above the shoulder pfet_01v8 carries very little current (below 1 nA/um at gm/ID 20 and L = 2 um), so weak-inversion PMOS devices are better taken from pfet_01v8_lvt.
