@@ -1,0 +1,40 @@
+* band: high-pass and low-pass corners of the channel, at two values of gmin
+.include ../ip/channel.spice
+
+.param vcm_level=0.9
+VDD vdd 0 {vdd}
+VCM vcm 0 {vcm_level}
+IBIAS vdd ibias 1u
+VSETTLE settle_n 0 {vdd}
+
+* electrodes, driven differentially
+VINP electrode_p 0 dc {vcm_level} ac 0.5
+VINN electrode_n 0 dc {vcm_level} ac -0.5
+RSP electrode_p inp 100k
+RSN electrode_n inn 100k
+
+XDUT inp inn outp outn vcm ibias settle_n vdd 0 channel
+XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+.control
+op
+let input_cm_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
+print input_cm_error_mv
+ac dec 10 1n 10meg
+let gain_db = db(v(outp) - v(outn))
+meas ac midband_db find gain_db at=10
+let corner_db = midband_db - 3
+meas ac f_hp_hz when gain_db=corner_db rise=1
+meas ac f_lp_hz when gain_db=corner_db fall=last
+
+* gmin ten times lower must move the high-pass corner by under 10 %
+option gmin=1e-19
+op
+ac dec 10 1n 10meg
+let gain_low_gmin_db = db(v(outp) - v(outn))
+meas ac f_hp_low_gmin_hz when gain_low_gmin_db=corner_db rise=1
+let gmin_shift_pct = 100 * abs(f_hp_low_gmin_hz - f_hp_hz) / f_hp_hz
+print gmin_shift_pct
+.endc
+.end

@@ -1,0 +1,29 @@
+* noise: input-referred noise from 0.5 to 250 Hz, electrode resistors noiseless
+.include ../ip/channel.spice
+
+.param vcm_level=0.9
+VDD vdd 0 {vdd}
+VCM vcm 0 {vcm_level}
+IBIAS vdd ibias 1u
+VSETTLE settle_n 0 {vdd}
+
+* electrode p carries the whole differential drive, so inoise is the differential figure
+VINP electrode_p 0 dc {vcm_level} ac 1
+VINN electrode_n 0 dc {vcm_level}
+RSP electrode_p inp 100k noisy=0
+RSN electrode_n inn 100k noisy=0
+
+XDUT inp inn outp outn vcm ibias settle_n vdd 0 channel
+XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+.control
+op
+let input_cm_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
+print input_cm_error_mv
+noise v(outp, outn) vinp dec 20 0.5 250 1
+setplot noise2
+let noise_uvrms = 1e6 * inoise_total
+print noise_uvrms
+.endc
+.end
