@@ -25,16 +25,20 @@ ac dec 10 1n 10meg
 let gain_db = db(v(outp) - v(outn))
 meas ac midband_db find gain_db at=10
 let corner_db = midband_db - 3
-meas ac f_hp_hz when gain_db=corner_db rise=1
-meas ac f_lp_hz when gain_db=corner_db fall=last
+set corner_level = "$&corner_db"
+meas ac f_hp_hz when gain_db=$corner_level rise=1
+meas ac f_lp_hz when gain_db=$corner_level fall=last
+set f_hp_first = "$&f_hp_hz"
 
 * gmin ten times lower must move the high-pass corner by under 10 %
 option gmin=1e-19
 op
+let input_cm_error_low_gmin_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
+print input_cm_error_low_gmin_mv
 ac dec 10 1n 10meg
 let gain_low_gmin_db = db(v(outp) - v(outn))
-meas ac f_hp_low_gmin_hz when gain_low_gmin_db=corner_db rise=1
-let gmin_shift_pct = 100 * abs(f_hp_low_gmin_hz - f_hp_hz) / f_hp_hz
+meas ac f_hp_low_gmin_hz when gain_low_gmin_db=$corner_level rise=1
+let gmin_shift_pct = 100 * abs(f_hp_low_gmin_hz - $f_hp_first) / $f_hp_first
 print gmin_shift_pct
 .endc
 .end

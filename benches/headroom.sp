@@ -1,32 +1,97 @@
-* channel operating point and stack headroom
+* headroom: Vds - Vdsat of every stack and booster device, at rest and with the outputs at the swing ends
 .include ../ip/channel.spice
 
 .param vcm_level=0.9
+.param swing=0.15
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm_level}
-IBIAS vdd ibias 1u
 VSETTLE settle_n 0 {vdd}
 
-* electrodes through 100 kOhm
+* channel at rest
+IBIAS vdd ibias 1u
 VINP electrode_p 0 {vcm_level}
 VINN electrode_n 0 {vcm_level}
 RSP electrode_p inp 100k
 RSN electrode_n inn 100k
-
 XDUT inp inn outp outn vcm ibias settle_n vdd 0 channel
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
+* amplifier held at the swing ends: out_p low and out_n high by a DC shift in each feedback path
+.subckt held out_p out_n vcm ibias settle_n vdd vss
+XOTA in_p in_n out_p out_n sn_p sn_n sp_p sp_n gn_p gn_n gp_p gp_n vload vcmfb vtail vdd vss ota
+XBNP sn_p vref_n gn_p vb_bp vdd vss booster_p
+XBNN sn_n vref_n gn_n vb_bp vdd vss booster_p
+XBPP sp_p vref_p gp_p vb_bn vdd vss booster_n
+XBPN sp_n vref_p gp_n vb_bn vdd vss booster_n
+XCMFB out_p out_n vcm vcmfb vb_cm vdd vss cmfb
+XBIAS ibias vcm settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd vss bias
+VSHP out_n in_p {swing}
+VSHN in_n out_p {swing}
+.ends held
+IBIASH vdd ibias_held 1u
+XHELD held_p held_n vcm ibias_held settle_n vdd 0 held
+XCHP held_p 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCHN held_n 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
 .control
 op
-let input_cm = (v(xdut.in_p) + v(xdut.in_n)) / 2
-let output_cm = (v(outp) + v(outn)) / 2
-print input_cm output_cm
-let input_cm_error_mv = 1000 * (input_cm - output_cm)
+let input_cm_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
 print input_cm_error_mv
-print v(outp) v(outn) v(xdut.in_p) v(xdut.in_n) v(xdut.sn_p) v(xdut.sn_n) v(xdut.sp_p) v(xdut.sp_n)
-print v(xdut.gn_p) v(xdut.gn_n) v(xdut.gp_p) v(xdut.gp_n) v(xdut.vload) v(xdut.vcmfb) v(xdut.vtail)
-print v(xdut.vref_n) v(xdut.vref_p) v(xdut.vb_bp) v(xdut.vb_bn) v(xdut.vb_cm) v(xdut.xota.tail)
-print i(vdd)
+
+* stack and booster devices by model, side p drives out_p
+set nfet = ( xota.xmt1 xota.xmip1 xota.xmin1 xbnp.xmd xbnp.xmo xbnn.xmd xbnn.xmo xbpp.xmt xbpp.xmref xbpp.xmsense xbpn.xmt xbpn.xmref xbpn.xmsense xcmfb.xmtp xcmfb.xmtn xcmfb.xmop xcmfb.xmrp xcmfb.xmon xcmfb.xmrn )
+set pfet = ( xota.xmlfp1 xota.xmlfn1 xota.xmlcp xota.xmlcn xbnp.xmt xbnn.xmt xcmfb.xmds xcmfb.xmdc )
+set nfet_lvt = ( xota.xmncp xota.xmncn )
+set pfet_lvt = ( xota.xmpcp xota.xmpcn xbnp.xmref xbnp.xmsense xbnn.xmref xbnn.xmsense xbpp.xmd xbpp.xmo xbpn.xmd xbpn.xmo )
+
+* margins in mV, at rest in the channel and at the swing ends
+let minima = vector(2)
+let index = 0
+foreach place xdut xheld
+  let minimum = 1e4
+  foreach device $nfet
+    let margin = 1000 * (abs(@m.{$place}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$place}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+    echo "headroom $place $device margin $&margin mV"
+    if margin < minimum
+      let minimum = margin
+    end
+  end
+  foreach device $nfet_lvt
+    let margin = 1000 * (abs(@m.{$place}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.{$place}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+    echo "headroom $place $device margin $&margin mV"
+    if margin < minimum
+      let minimum = margin
+    end
+  end
+  foreach device $pfet
+    let margin = 1000 * (abs(@m.{$place}.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$place}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "headroom $place $device margin $&margin mV"
+    if margin < minimum
+      let minimum = margin
+    end
+  end
+  foreach device $pfet_lvt
+    let margin = 1000 * (abs(@m.{$place}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$place}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    echo "headroom $place $device margin $&margin mV"
+    if margin < minimum
+      let minimum = margin
+    end
+  end
+  let minima[index] = minimum
+  let index = index + 1
+end
+let rest_min_margin_mv = minima[0]
+let swing_min_margin_mv = minima[1]
+print rest_min_margin_mv swing_min_margin_mv
+let swing_out_p = v(held_p)
+let swing_out_n = v(held_n)
+echo "headroom swing ends out_p $&swing_out_p V out_n $&swing_out_n V"
+
+* node voltages at rest
+foreach node in_p sn_p sp_p gn_p gp_p vref_n vref_p vload vcmfb vtail xota.tail xbnp.tail xbpp.tail
+  let level = v(xdut.{$node})
+  echo "headroom node $node $&level V"
+end
 .endc
 .end

@@ -27,9 +27,11 @@ XCLN out_n 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 .control
 op
+let input_cm_error_mv = 1000 * ((v(in_p) + v(in_n)) / 2 - (v(out_p) + v(out_n)) / 2)
+print input_cm_error_mv
 let offset_mv = 1000 * (v(in_p) - v(in_n))
 print offset_mv
-let output_cm_mv = 1000 * ((v(out_p) + v(out_n)) / 2 - {vcm_level})
+let output_cm_mv = 1000 * ((v(out_p) + v(out_n)) / 2 - v(vcm))
 print output_cm_mv
 .endc
 .end

@@ -134,8 +134,28 @@ def lookup(device, length, gm_id, tables=TABLES):
                          f"{', '.join(f'{v:.3f}' for v in voltages)} V, pick another gm/ID")
 
     i, t = solutions[0]
+    return _interpolate(side, i, t, QUANTITIES)
+
+
+def at_density(device, length, id_w, tables=TABLES):
+    """gm/ID and the lookup() quantities of a device carrying id_w (A/um)."""
+    side = _strong_side(device, length, tables)
+    name = f"{device_name(device)} L={length:g}"
+    curve = side["id_w"]
+    if not math.isfinite(id_w) or not curve.min() <= id_w <= curve.max():
+        raise ValueError(f"{name}: {id_w:.4g} A/um outside {curve.min():.4g} to {curve.max():.4g} A/um "
+                         f"on the strong side of the gm/ID peak")
+
+    # id_w falls along the curve, and t is taken on its log so that lookup() returns the same point
+    i = min(int(np.searchsorted(-curve, -id_w, side="right")) - 1, len(curve) - 2)
+    i = max(i, 0)
+    t = (math.log(id_w) - math.log(curve[i])) / (math.log(curve[i + 1]) - math.log(curve[i]))
+    return _interpolate(side, i, t, QUANTITIES + ("gm_id",))
+
+
+def _interpolate(side, i, t, columns):
     result = {}
-    for column in QUANTITIES:
+    for column in columns:
         first, second = side[column][i], side[column][i + 1]
         if column in LOGARITHMIC:
             result[column] = float(math.exp(math.log(first) + t * (math.log(second) - math.log(first))))

@@ -10,23 +10,116 @@ import gmid
 
 OUTPUT = Path(__file__).resolve().parent / "sizes.csv"
 GRID = 0.01
-MINIMUM_WIDTH = {"nfet_01v8": 0.42, "pfet_01v8": 0.42, "pfet_01v8_lvt": 0.42}
-MINIMUM_LENGTH = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}
+MINIMUM_WIDTH = {"nfet_01v8": 0.42, "nfet_01v8_lvt": 0.42, "pfet_01v8": 0.42, "pfet_01v8_lvt": 0.42}
+MINIMUM_LENGTH = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}
 COLUMNS = ["block", "instance", "device", "w_um", "l_um", "gm_id", "current_a", "vgs", "vdsat", "reason"]
 
 # Design targets, one row per instance. Give either gm/ID and current (A), or W (um)
-# for devices set by something other than gm/ID; current is then optional.
+# for devices set by something other than gm/ID. A W row with a current gets its gm/ID
+# read back from the table.
 #   block, instance, device, L (um), gm/ID (1/V), current (A), W (um), reason
 TARGETS = [
-    ("example_ota", "XM1", "pfet_01v8_lvt", 2, 15, 2e-6, None, "input pair, moderate inversion, low flicker PMOS"),
-    ("example_ota", "XM2", "pfet_01v8_lvt", 2, 15, 2e-6, None, "input pair, matches XM1"),
-    ("example_ota", "XM3", "nfet_01v8", 4, 8, 2e-6, None, "mirror load, low gm/ID keeps its noise small"),
-    ("example_ota", "XM5", "pfet_01v8", 4, None, 4e-6, 20.0, "tail source, ratio 2:1 to the bias mirror"),
+    # ota
+    *[("ota", f"XMT{unit}", "nfet_01v8", 4, None, 1e-6, 2, "unit of the vtail diode, long L for CMRR")
+      for unit in range(1, 11)],
+    *[("ota", f"XM{side}{finger}", "nfet_01v8", 8, None, 1.25e-6, 16,
+       "one of four fingers, 512 um2 a side sets the flicker noise")
+      for side in ("IN", "IP") for finger in range(1, 5)],
+    ("ota", "XMNCP", "nfet_01v8_lvt", 1, None, 5e-6, 60, "lvt in weak inversion keeps Vgs low under booster_p"),
+    ("ota", "XMNCN", "nfet_01v8_lvt", 1, None, 5e-6, 60, "lvt in weak inversion keeps Vgs low under booster_p"),
+    ("ota", "XMPCP", "pfet_01v8_lvt", 1, 15.39, 5e-6, None, "lvt keeps the gate above the booster_n floor"),
+    ("ota", "XMPCN", "pfet_01v8_lvt", 1, 15.39, 5e-6, None, "lvt keeps the gate above the booster_n floor"),
+    *[("ota", f"XMLF{side}{unit}", "pfet_01v8", 5, 10.39, 1e-6, None, "fixed load unit, low gm for noise")
+      for side in ("P", "N") for unit in range(1, 5)],
+    ("ota", "XMLCP", "pfet_01v8", 5, 10.39, 1e-6, None, "CMFB-driven load unit, copy of the CMFB diode"),
+    ("ota", "XMLCN", "pfet_01v8", 5, 10.39, 1e-6, None, "CMFB-driven load unit, copy of the CMFB diode"),
+
+    # booster_p
+    ("booster_p", "XMT", "pfet_01v8", 2, None, 1e-6, 8, "tail, same density as the vb_bp diode"),
+    ("booster_p", "XMREF", "pfet_01v8_lvt", 8, None, 0.5e-6, 2.5,
+     "longest lvt bin, narrow for a large Vsg over the cascode's Vgs, 20 um2 for offset"),
+    ("booster_p", "XMSENSE", "pfet_01v8_lvt", 8, None, 0.5e-6, 2.5, "matches XMREF"),
+    ("booster_p", "XMD", "nfet_01v8", 2, None, 0.5e-6, 2, "mirror diode, long L for gain"),
+    ("booster_p", "XMO", "nfet_01v8", 2, None, 0.5e-6, 2, "matches XMD"),
+
+    # booster_n
+    ("booster_n", "XMT", "nfet_01v8", 4, None, 1e-6, 2, "tail, twin of the vb_bn diode"),
+    ("booster_n", "XMREF", "nfet_01v8", 13, 10.52, 0.5e-6, None,
+     "larger Vgs lowers the output floor, 21 um2 for offset"),
+    ("booster_n", "XMSENSE", "nfet_01v8", 13, 10.52, 0.5e-6, None, "matches XMREF"),
+    ("booster_n", "XMD", "pfet_01v8_lvt", 2, None, 0.5e-6, 2, "lvt mirror diode leaves the pair room"),
+    ("booster_n", "XMO", "pfet_01v8_lvt", 2, None, 0.5e-6, 2, "matches XMD"),
+
+    # cmfb
+    ("cmfb", "XMTP", "nfet_01v8", 4, None, 1e-6, 2, "tail, twin of the vb_cm diode"),
+    ("cmfb", "XMTN", "nfet_01v8", 4, None, 1e-6, 2, "tail, twin of the vb_cm diode"),
+    *[("cmfb", instance, "nfet_01v8", 4, 17.38, 0.5e-6, None, "moderate inversion for a wider linear range")
+      for instance in ("XMOP", "XMRP", "XMON", "XMRN")],
+    ("cmfb", "XMDS", "pfet_01v8", 5, None, 1e-6, 5, "twin of XMDC keeps both drains alike"),
+    ("cmfb", "XMDC", "pfet_01v8", 5, None, 1e-6, 5, "vcmfb diode, 1:1 with each CMFB-driven load unit"),
+
+    # bias
+    ("bias", "XMN0", "nfet_01v8", 4, None, 1e-6, 2, "1 uA reference diode, unit of the NMOS mirrors"),
+    ("bias", "XMPH", "pfet_01v8", 4, None, 0.5e-6, 0.42, "dense vref_p diode, minimum W for strong inversion"),
+    ("bias", "XMNH", "nfet_01v8", 8, None, 0.5e-6, 2, "twice the reference L for about 0.5 uA"),
+    ("bias", "XMPF", "pfet_01v8", 1, None, 0.5e-6, 40,
+     "sparse follower, vref_p 0.36 to 0.42 V below the supply over corners"),
+    ("bias", "XMPS", "pfet_01v8", 5, None, 1e-6, 5, "load unit copy feeding the follower and the cascode replica"),
+    ("bias", "XMRC", "pfet_01v8_lvt", 1, None, 0.5e-6, 4, "OTA cascode density at 0.5 uA"),
+    ("bias", "XMRCS", "nfet_01v8", 8, None, 0.5e-6, 2, "twice the reference L for about 0.5 uA"),
+    ("bias", "XMNL", "nfet_01v8", 4, None, 1e-6, 2, "1 uA mirror unit"),
+    ("bias", "XMPL", "pfet_01v8", 5, None, 1e-6, 5, "vload replica of one load unit"),
+    ("bias", "XMPLC", "pfet_01v8_lvt", 1, None, 1e-6, 8, "OTA cascode density at 1 uA"),
+    ("bias", "XMNB", "nfet_01v8", 4, None, 1e-6, 2, "1 uA mirror unit"),
+    ("bias", "XMPB", "pfet_01v8", 2, None, 1e-6, 8, "vb_bp diode, twin of the booster_p tail"),
+    *[("bias", instance, "pfet_01v8", 5, None, 1e-6, 5, "load unit copy, 1 uA")
+      for instance in ("XMPT", "XMPN", "XMPC")],
+    ("bias", "XMNT", "nfet_01v8", 4, None, 1e-6, 2, "vtail diode, unit of the OTA tail"),
+    ("bias", "XMNN", "nfet_01v8", 4, None, 1e-6, 2, "vb_bn diode, twin of the booster_n tail"),
+    ("bias", "XMNC", "nfet_01v8", 4, None, 1e-6, 2, "vb_cm diode, twin of each CMFB tail"),
+    ("bias", "XMRF", "nfet_01v8_lvt", 2, None, 0.06e-6, 64,
+     "sparse lvt follower, vref_n 0.2 to 0.3 V above the input pair source"),
+    ("bias", "XMRFS", "nfet_01v8", 16, None, 0.06e-6, 0.5, "about 60 nA lifts vref_n so the input devices keep their Vds"),
+
+    # bias, settle gate
+    ("bias", "Xsettle_inv_n", "nfet_01v8", 0.15, None, None, 0.42, "settle_n inverter, logic only"),
+    ("bias", "Xsettle_inv_p", "pfet_01v8", 0.15, None, None, 0.42, "settle_n inverter, logic only"),
+    ("bias", "Xsettle_gate_pass", "nfet_01v8", 0.15, None, None, 0.42, "passes ibias to the sink gate, no DC current"),
+    ("bias", "Xsettle_gate_off", "nfet_01v8", 0.15, None, None, 0.42, "holds the sink gate at vss while idle"),
+    ("bias", "Xsettle_sink", "nfet_01v8", 16, None, None, 0.42, "about 1/20 of ibias"),
+    ("bias", "Xsettle_bp_off", "pfet_01v8", 0.15, None, None, 0.42, "turns the PMOS sources off while idle"),
+    *[("bias", f"Xsettle_diode{unit}", "pfet_01v8", 4, None, None, 1, "mirror unit") for unit in range(1, 8)],
+    *[("bias", f"Xsettle_tail{unit}", "pfet_01v8", 4, None, None, 1, "mirror unit") for unit in range(1, 4)],
+    ("bias", "Xsettle_in_ref", "pfet_01v8_lvt", 2, None, None, 4, "low VT leaves tail headroom at 1.62 V"),
+    ("bias", "Xsettle_in_fb", "pfet_01v8_lvt", 2, None, None, 4, "matches Xsettle_in_ref"),
+    ("bias", "Xsettle_load_d", "nfet_01v8", 4, None, None, 1, "long L keeps the mirror offset low"),
+    ("bias", "Xsettle_load_o", "nfet_01v8", 4, None, None, 1, "matches Xsettle_load_d"),
+    ("bias", "Xsettle_comp", "pfet_01v8", 6, None, None, 6,
+     "dominant pole capacitor, inverted over the whole vsettle range"),
+    ("bias", "Xsettle_out_pass", "nfet_01v8", 0.15, None, None, 0.42,
+     "opens while idle so the pull-up never meets the amplifier output"),
+    ("bias", "Xsettle_rep_src", "pfet_01v8", 4, None, None, 1, "mirror unit"),
+    *[("bias", f"Xsettle_rep{unit}", "pfet_01v8", 1, None, None, 0.42, "copy of the settle device")
+      for unit in range(1, 10)],
+    ("bias", "Xsettle_pullup", "pfet_01v8", 0.15, None, None, 0.42, "vsettle to VDD while idle"),
+    ("bias", "Xsettle_src_off", "pfet_01v8", 0.15, None, None, 0.42,
+     "keeps the idle amplifier from latching through Xsettle_in_fb"),
+
+    # pseudo_res
+    ("pseudo_res", "Xstack_a", "pfet_01v8", 2, None, None, 0.42,
+     "minimum W keeps the zero-bias drain junction that dominates R small"),
+    ("pseudo_res", "Xstack_b", "pfet_01v8", 2, None, None, 0.42, "mirror image of Xstack_a"),
+    ("pseudo_res", "Xsettle", "pfet_01v8", 1, None, None, 0.42, "unit of the settle replica in the bias"),
 ]
 
 
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def tabulated(device, length):
+    return (gmid.TABLES / f"{device}.csv").is_file() and any(
+        abs(value - length) <= gmid.LENGTH_TOLERANCE * value for value in gmid.lengths(device))
 
 
 def compute(targets=TARGETS, warn=sys.stderr):
@@ -65,6 +158,9 @@ def compute(targets=TARGETS, warn=sys.stderr):
                 raise ValueError(f"{name}: give gm/ID or W")
             if not (width >= MINIMUM_WIDTH[device] and on_grid(width)):
                 raise ValueError(f"{name}: W={width} um is below {MINIMUM_WIDTH[device]} um or off the {GRID} um grid")
+            if current is not None and tabulated(device, length):
+                lookup = gmid.at_density(device, length, current / width)
+                gm_id = round(lookup["gm_id"], 2)
 
         rows.append({
             "block": block,

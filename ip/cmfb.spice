@@ -3,8 +3,8 @@
 .subckt cmfb out_p out_n vcm vcmfb vbias vdd vss
 
 * tails
-XMTP tail_p vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA from the 0.5 uA vb_cm diode
-XMTN tail_n vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA from the 0.5 uA vb_cm diode
+XMTP tail_p vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, twin of the vb_cm diode
+XMTN tail_n vbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, twin of the vb_cm diode
 
 * pairs: output-sensing drains to one diode, vcm-sensing drains to the vcmfb diode
 XMOP sensed out_p tail_p vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ moderate inversion for a wider linear range

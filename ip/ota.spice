@@ -25,8 +25,8 @@ XMIP3 sn_n in_p tail vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.
 XMIP4 sn_n in_p tail vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ finger
 
 * NMOS cascodes
-XMNCP out_p gn_p sn_p vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ weak inversion keeps Vgs low under the booster
-XMNCN out_n gn_n sn_n vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ weak inversion keeps Vgs low under the booster
+XMNCP out_p gn_p sn_p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ lvt keeps Vgs low under the booster despite the body effect
+XMNCN out_n gn_n sn_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ lvt keeps Vgs low under the booster despite the body effect
 
 * PMOS cascodes, well on source
 XMPCP out_p gp_p sp_p sp_p sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt keeps the gate above the booster floor

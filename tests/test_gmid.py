@@ -50,6 +50,16 @@ def test_interpolation_between_points(tables):
     assert gmid.width("fake_fet", 1, 12.5, 2 ** 0.5 * 1e-5, tables) == pytest.approx(10.0, rel=1e-9)
 
 
+def test_density_gives_back_gm_id(tables):
+    point = gmid.at_density("fake_fet", 1, 2 ** 0.5 * 1e-6, tables)
+    assert point["gm_id"] == pytest.approx(12.5, rel=1e-9)
+    assert point["vgs"] == pytest.approx(0.35, rel=1e-9)
+    assert gmid.at_density("fake_fet", 1, 8e-6, tables)["gm_id"] == pytest.approx(5, rel=1e-9)
+    for value in (1e-9, 1e-5):
+        with pytest.raises(ValueError, match="outside"):
+            gmid.at_density("fake_fet", 1, value, tables)
+
+
 def test_higher_gm_id_needs_a_wider_device(tables):
     narrow = gmid.width("fake_fet", 1, 10, 1e-5, tables)
     wide = gmid.width("fake_fet", 1, 15, 1e-5, tables)
@@ -108,5 +118,5 @@ def test_real_tables_are_plausible():
     assert 0.05 < point["vdsat"] < 0.4
     assert 1e-12 < point["noise"] < 1e-8
 
-    assert gmid.lengths("nfet_01v8") == [0.5, 1, 2, 4, 8]
-    assert gmid.lengths("pfet_01v8_lvt") == [0.5, 1, 2, 4]
+    assert gmid.lengths("nfet_01v8") == [0.5, 1, 2, 4, 8, 13]
+    assert gmid.lengths("pfet_01v8_lvt") == [0.5, 1, 2, 4, 6]

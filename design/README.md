@@ -19,4 +19,4 @@ python3 design/sizes.py          # sizes.csv
 | ft | Hz | gm / (2 pi Cgg), with the overlap caps included in Cgg |
 | noise | V^2 um^2/Hz | gate-referred flicker PSD at 1 Hz times W L |
 
-Each target row gives either gm/ID and the drain current, or W directly for a switch or a mirror ratio. W is rounded to 0.01 um with a 0.42 um minimum, and every row needs a reason. For example, `gmid.width("nfet_01v8", 2, 10, 5e-6)` returns about 2.07 um, and `gmid.lookup(...)` gives Vgs, Vdsat, ft, gm/gds and noise at the same point. Lookups use only the strong-inversion side of the gm/ID peak. Note that pfet_01v8 has a shoulder in moderate inversion (gm/ID of about 17.2 to 17.6 1/V at L of 2 um and above), and every device is flat near its peak, so a gm/ID that is reached at more than one Vgs is refused rather than guessed. Above the shoulder pfet_01v8 carries very little current (below 1 nA/um at gm/ID 20 and L = 2 um), so weak-inversion PMOS devices are better taken from pfet_01v8_lvt.
+Each target row gives either gm/ID and the drain current, or W directly for a switch, a mirror unit or a device sized by area. W is rounded to 0.01 um with a 0.42 um minimum, and every row needs a reason. A W row that also gives its current gets gm/ID, Vgs and Vdsat read back from the table at that current density, so the printed table shows where every biased device sits. Rows on nfet_01v8_lvt, or at a length the sweep does not cover, are W rows and show no operating point. Near weak inversion W moves by 2 to 9 % per 0.1 of gm/ID, so a gm/ID that reproduces a drawn W on the 0.01 um grid often needs two decimals. For example, `gmid.width("nfet_01v8", 2, 10, 5e-6)` returns about 2.07 um, and `gmid.lookup(...)` gives Vgs, Vdsat, ft, gm/gds and noise at the same point. Lookups use only the strong-inversion side of the gm/ID peak. Note that pfet_01v8 has a shoulder in moderate inversion (gm/ID of about 17.2 to 17.6 1/V at L of 2 um and above), and every device is flat near its peak, so a gm/ID that is reached at more than one Vgs is refused rather than guessed. Above the shoulder pfet_01v8 carries very little current (below 1 nA/um at gm/ID 20 and L = 2 um), so weak-inversion PMOS devices are better taken from pfet_01v8_lvt.
