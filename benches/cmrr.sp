@@ -13,6 +13,7 @@ RSP electrode_p inp 100k
 RSN electrode_n inn 100k
 
 XDUT inp inn outp outn vcm ibias settle_n vdd 0 channel
+.nodeset v(xdut.in_p)={vcm_level} v(xdut.in_n)={vcm_level}
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

@@ -14,6 +14,7 @@ VINN electrode_n 0 {vcm_level}
 RSP electrode_p inp 100k
 RSN electrode_n inn 100k
 XDUT inp inn outp outn vcm ibias settle_n vdd 0 channel
+.nodeset v(xdut.in_p)={vcm_level} v(xdut.in_n)={vcm_level}
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
@@ -92,6 +93,10 @@ echo "headroom swing ends out_p $&swing_out_p V out_n $&swing_out_n V"
 foreach node in_p sn_p sp_p gn_p gp_p vref_n vref_p vload vcmfb vtail xota.tail xbnp.tail xbpp.tail
   let level = v(xdut.{$node})
   echo "headroom node $node $&level V"
+end
+foreach node xheld.xcmfb.sensed xheld.vcmfb xheld.xcmfb.tail_p xheld.xcmfb.tail_n xheld.sn_p xheld.sn_n xheld.gn_p xheld.gn_n xheld.xbnp.tail xheld.xbnn.tail
+  let level = v({$node})
+  echo "headroom swing node $node $&level V"
 end
 .endc
 .end

@@ -25,14 +25,14 @@ TARGETS = [
     *[("ota", f"XM{side}{finger}", "nfet_01v8", 8, None, 1.25e-6, 16,
        "one of four fingers, 512 um2 a side sets the flicker noise")
       for side in ("IN", "IP") for finger in range(1, 5)],
-    ("ota", "XMNCP", "nfet_01v8_lvt", 1, None, 5e-6, 60, "lvt in weak inversion keeps Vgs low under booster_p"),
-    ("ota", "XMNCN", "nfet_01v8_lvt", 1, None, 5e-6, 60, "lvt in weak inversion keeps Vgs low under booster_p"),
+    ("ota", "XMNCP", "nfet_01v8_lvt", 1, None, 5e-6, 120, "lvt in weak inversion keeps Vgs low under booster_p"),
+    ("ota", "XMNCN", "nfet_01v8_lvt", 1, None, 5e-6, 120, "lvt in weak inversion keeps Vgs low under booster_p"),
     ("ota", "XMPCP", "pfet_01v8_lvt", 1, 15.39, 5e-6, None, "lvt keeps the gate above the booster_n floor"),
     ("ota", "XMPCN", "pfet_01v8_lvt", 1, 15.39, 5e-6, None, "lvt keeps the gate above the booster_n floor"),
     *[("ota", f"XMLF{side}{unit}", "pfet_01v8", 5, 10.39, 1e-6, None, "fixed load unit, low gm for noise")
       for side in ("P", "N") for unit in range(1, 5)],
-    ("ota", "XMLCP", "pfet_01v8", 5, 10.39, 1e-6, None, "CMFB-driven load unit, copy of the CMFB diode"),
-    ("ota", "XMLCN", "pfet_01v8", 5, 10.39, 1e-6, None, "CMFB-driven load unit, copy of the CMFB diode"),
+    ("ota", "XMLCP", "pfet_01v8", 5, None, 1e-6, 10, "CMFB-driven load part, copy of the CMFB diode"),
+    ("ota", "XMLCN", "pfet_01v8", 5, None, 1e-6, 10, "CMFB-driven load part, copy of the CMFB diode"),
 
     # booster_p
     ("booster_p", "XMT", "pfet_01v8", 2, None, 1e-6, 8, "tail, same density as the vb_bp diode"),
@@ -51,12 +51,12 @@ TARGETS = [
     ("booster_n", "XMO", "pfet_01v8_lvt", 2, None, 0.5e-6, 2, "matches XMD"),
 
     # cmfb
-    ("cmfb", "XMTP", "nfet_01v8", 4, None, 1e-6, 2, "tail, twin of the vb_cm diode"),
-    ("cmfb", "XMTN", "nfet_01v8", 4, None, 1e-6, 2, "tail, twin of the vb_cm diode"),
-    *[("cmfb", instance, "nfet_01v8", 4, 17.38, 0.5e-6, None, "moderate inversion for a wider linear range")
+    ("cmfb", "XMTP", "nfet_01v8", 4, None, 1e-6, 8, "wide tail, low Vdsat under the pair at the low output, twin of the vb_cm diode"),
+    ("cmfb", "XMTN", "nfet_01v8", 4, None, 1e-6, 8, "wide tail, low Vdsat under the pair at the low output, twin of the vb_cm diode"),
+    *[("cmfb", instance, "nfet_01v8", 8, None, 0.5e-6, 1, "long and narrow for a linear range near the +-0.15 V swing")
       for instance in ("XMOP", "XMRP", "XMON", "XMRN")],
-    ("cmfb", "XMDS", "pfet_01v8", 5, None, 1e-6, 5, "twin of XMDC keeps both drains alike"),
-    ("cmfb", "XMDC", "pfet_01v8", 5, None, 1e-6, 5, "vcmfb diode, 1:1 with each CMFB-driven load unit"),
+    ("cmfb", "XMDS", "pfet_01v8", 5, None, 1e-6, 10, "twin of XMDC keeps both drains alike"),
+    ("cmfb", "XMDC", "pfet_01v8", 5, None, 1e-6, 10, "vcmfb diode at half density, so its drain leaves the pair room at 1.62 V and 0 C"),
 
     # bias
     ("bias", "XMN0", "nfet_01v8", 4, None, 1e-6, 2, "1 uA reference diode, unit of the NMOS mirrors"),
@@ -76,7 +76,7 @@ TARGETS = [
       for instance in ("XMPT", "XMPN", "XMPC")],
     ("bias", "XMNT", "nfet_01v8", 4, None, 1e-6, 2, "vtail diode, unit of the OTA tail"),
     ("bias", "XMNN", "nfet_01v8", 4, None, 1e-6, 2, "vb_bn diode, twin of the booster_n tail"),
-    ("bias", "XMNC", "nfet_01v8", 4, None, 1e-6, 2, "vb_cm diode, twin of each CMFB tail"),
+    ("bias", "XMNC", "nfet_01v8", 4, None, 1e-6, 8, "vb_cm diode, twin of each CMFB tail"),
     ("bias", "XMRF", "nfet_01v8_lvt", 2, None, 0.06e-6, 64,
      "sparse lvt follower, vref_n 0.2 to 0.3 V above the input pair source"),
     ("bias", "XMRFS", "nfet_01v8", 16, None, 0.06e-6, 0.5, "about 60 nA lifts vref_n so the input devices keep their Vds"),
@@ -84,9 +84,8 @@ TARGETS = [
     # bias, settle gate
     ("bias", "Xsettle_inv_n", "nfet_01v8", 0.15, None, None, 0.42, "settle_n inverter, logic only"),
     ("bias", "Xsettle_inv_p", "pfet_01v8", 0.15, None, None, 0.42, "settle_n inverter, logic only"),
-    ("bias", "Xsettle_gate_pass", "nfet_01v8", 0.15, None, None, 0.42, "passes ibias to the sink gate, no DC current"),
-    ("bias", "Xsettle_gate_off", "nfet_01v8", 0.15, None, None, 0.42, "holds the sink gate at vss while idle"),
-    ("bias", "Xsettle_sink", "nfet_01v8", 16, None, None, 0.42, "about 1/20 of ibias"),
+    ("bias", "Xsettle_sink", "nfet_01v8", 16, None, 60e-9, 0.42, "about 60 nA, a 1/17 copy of ibias"),
+    ("bias", "Xsettle_sink_on", "nfet_01v8", 0.15, None, None, 0.42, "drain switch of the sink, carries only the sink current"),
     ("bias", "Xsettle_bp_off", "pfet_01v8", 0.15, None, None, 0.42, "turns the PMOS sources off while idle"),
     *[("bias", f"Xsettle_diode{unit}", "pfet_01v8", 4, None, None, 1, "mirror unit") for unit in range(1, 8)],
     *[("bias", f"Xsettle_tail{unit}", "pfet_01v8", 4, None, None, 1, "mirror unit") for unit in range(1, 4)],
@@ -103,7 +102,7 @@ TARGETS = [
       for unit in range(1, 10)],
     ("bias", "Xsettle_pullup", "pfet_01v8", 0.15, None, None, 0.42, "vsettle to VDD while idle"),
     ("bias", "Xsettle_src_off", "pfet_01v8", 0.15, None, None, 0.42,
-     "keeps the idle amplifier from latching through Xsettle_in_fb"),
+     "parks the replica high so each settle pulse starts with vsettle low"),
 
     # pseudo_res
     ("pseudo_res", "Xstack_a", "pfet_01v8", 2, None, None, 0.42,

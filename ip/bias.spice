@@ -30,25 +30,22 @@ XMNT vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMPN vb_bn vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA
 XMNN vb_bn vb_bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of the booster_n tail
 XMPC vb_cm vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA
-XMNC vb_cm vb_cm vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of each CMFB tail
+XMNC vb_cm vb_cm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twin of each CMFB tail
 
 * vref_n: lvt follower of vcm, tracks vcm less the input pair's Vgs
 XMRF vdd vcm vref_n vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ sparse lvt, 0.2 to 0.3 V above the input pair's source
 XMRFS vref_n ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 60 nA lifts vref_n so the input devices keep 0.3 V
 
-* settle gate bias
-* settle_n inverter
-Xsettle_inv_n settle_on settle_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic only
-Xsettle_inv_p settle_on settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic only
+* settle control
+Xsettle_inv_n settle_on settle_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, logic only
+Xsettle_inv_p settle_on settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, logic only
 
-* mirror gate switch
-Xsettle_gate_pass settle_bn settle_on ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes ibias to gates only, no DC current
-Xsettle_gate_off settle_bn settle_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the sink gates at vss while idle
-
-* PMOS bias
-Xsettle_sink settle_bp settle_bn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1/20 of ibias
-Xsettle_bp_off settle_bp settle_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the PMOS sources off while idle
-Xsettle_diode1 settle_bp settle_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+* settle mirror
+* The sink is switched at its drain. A switch on its gate line briefly shorted ibias at each settle_n edge.
+Xsettle_sink settle_sink ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 60 nA, a 1/17 copy of ibias
+Xsettle_sink_on settle_bp settle_on settle_sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, carries only the sink current
+Xsettle_bp_off settle_bp settle_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the mirror gates at vdd while idle
+Xsettle_diode1 settle_bp settle_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, about 8 nA, long for matching
 Xsettle_diode2 settle_bp settle_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xsettle_diode3 settle_bp settle_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xsettle_diode4 settle_bp settle_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
@@ -56,7 +53,7 @@ Xsettle_diode5 settle_bp settle_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.
 Xsettle_diode6 settle_bp settle_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xsettle_diode7 settle_bp settle_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 
-* follower amplifier
+* replica amplifier
 Xsettle_tail1 settle_tail settle_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xsettle_tail2 settle_tail settle_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xsettle_tail3 settle_tail settle_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
@@ -64,10 +61,11 @@ Xsettle_in_ref settle_fold vcm settle_tail settle_tail sky130_fd_pr__pfet_01v8_l
 Xsettle_in_fb settle_amp settle_src settle_tail settle_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Xsettle_in_ref
 Xsettle_load_d settle_fold settle_fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to keep the mirror offset low
 Xsettle_load_o settle_amp settle_fold vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches Xsettle_load_d
-Xsettle_comp vdd settle_amp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dominant pole, inverted over the whole vsettle range
-Xsettle_out_pass vsettle settle_on settle_amp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens while idle so the pull-up never meets the amplifier output; carries no DC current
+Xsettle_comp vdd settle_amp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ dominant pole, 130 kHz crossover with 83 degrees of margin
+Xsettle_out_pass vsettle settle_on settle_amp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, opens while idle so the pull-up never fights the amplifier
 
-* replica
+* replica of the settle device
+* Nine copies at one mirror unit give each copy about 0.9 nA, so the settle device near zero Vds sits at 33 to 37 MOhm.
 Xsettle_rep_src settle_src settle_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xsettle_rep1 vss vsettle settle_src settle_src sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the settle device
 Xsettle_rep2 vss vsettle settle_src settle_src sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the settle device
@@ -80,15 +78,19 @@ Xsettle_rep8 vss vsettle settle_src settle_src sky130_fd_pr__pfet_01v8 w=0.42 l=
 Xsettle_rep9 vss vsettle settle_src settle_src sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the settle device
 
 * idle pull-ups
-Xsettle_pullup vsettle settle_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vsettle to VDD while idle
-Xsettle_src_off settle_src settle_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ without it the idle amplifier latches through Xsettle_in_fb and fights the pull-up
+Xsettle_pullup vsettle settle_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, vsettle to vdd while idle
+Xsettle_src_off settle_src settle_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parks the replica high so each settle pulse starts with vsettle low
 
 * estimated wiring
 CWL vload vss 20f
 CWT vtail vss 20f
 CWRN vref_n vss 20f
 CWRP vref_p vss 20f
+CWSO settle_on vss 10f
+CWSK settle_sink vss 2f
 CWSB settle_bp vss 5f
+CWST settle_tail vss 5f
+CWSF settle_fold vss 5f
 CWSA settle_amp vss 5f
 CWSS settle_src vss 10f
 CWSV vsettle vss 20f

@@ -13,6 +13,9 @@ XMSENSE out sense tail vss sky130_fd_pr__nfet_01v8 w=1.6 l=13 ad=0.464 as=0.464 
 XMD mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt leaves the pair room under the diode
 XMO out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
 
+* compensation
+XCC out vdd sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF dominant pole, the cascode gate alone leaves the loop without one
+
 * estimated wiring
 CWTAIL tail vss 5f
 CWMIR mirror vss 5f

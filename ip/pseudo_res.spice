@@ -7,6 +7,6 @@ Xstack_a mid a a a sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.4
 Xstack_b mid b b b sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as Xstack_a, mirrored so the stack is symmetric
 
 * settle device
-Xsettle b vsettle a a sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit of the replica in the bias; well on a keeps the diffusion on a at zero bias for any output swing
+Xsettle b vsettle a a sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin of the replica copies in the bias, minimum width for the least junction across Cf, well on a as in the stack
 
 .ends pseudo_res

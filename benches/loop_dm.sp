@@ -1,0 +1,129 @@
+* loop_dm: loop gain of the differential signal loop, fast settle off and on
+.include ../ip/ota.spice
+.include ../ip/booster_p.spice
+.include ../ip/booster_n.spice
+.include ../ip/cmfb.spice
+.include ../ip/bias.spice
+.include ../ip/pseudo_res.spice
+.include ../ip/cin_array.spice
+
+* Copy of the channel top in which each output reaches its feedback branch
+* through a port, so that the probes can sit between the two.
+.subckt channel_dm inp inn outp outn feedback_p feedback_n vcm ibias settle_n vdd vss
+
+* input and feedback capacitors
+XCINP in_p inp cin_array
+XCINN in_n inn cin_array
+XCFP in_p feedback_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCFN in_n feedback_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* pseudo-resistors
+XRFP in_p feedback_n vsettle pseudo_res
+XRFN in_n feedback_p vsettle pseudo_res
+
+* amplifier
+XOTA in_p in_n outp outn sn_p sn_n sp_p sp_n gn_p gn_n gp_p gp_n vload vcmfb vtail vdd vss ota
+XBNP sn_p vref_n gn_p vb_bp vdd vss booster_p
+XBNN sn_n vref_n gn_n vb_bp vdd vss booster_p
+XBPP sp_p vref_p gp_p vb_bn vdd vss booster_n
+XBPN sp_n vref_p gp_n vb_bn vdd vss booster_n
+XCMFB outp outn vcm vcmfb vb_cm vdd vss cmfb
+XBIAS ibias vcm settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd vss bias
+
+* estimated wiring
+CWIP in_p vss 20f
+CWIN in_n vss 20f
+
+.ends channel_dm
+
+.param vcm_level=0.9
+VDD vdd 0 {vdd}
+VCM vcm 0 {vcm_level}
+IBIAS vdd ibias 1u
+VSETTLE settle_n 0 {vdd}
+
+* electrodes
+VINP electrode_p 0 dc {vcm_level}
+VINN electrode_n 0 dc {vcm_level}
+RSP electrode_p inp 100k
+RSN electrode_n inn 100k
+
+XDUT inp inn outp outn feedback_p feedback_n vcm ibias settle_n vdd 0 channel_dm
+XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* Tian probes
+* The n side is driven in antiphase, so the common-mode loop sees no stimulus.
+VPROBEP feedback_p outp dc 0 ac 0
+VPROBEN feedback_n outn dc 0 ac 0 180
+IPROBEP 0 outp dc 0 ac 0
+IPROBEN 0 outn dc 0 ac 0 180
+
+.nodeset v(xdut.in_p)={vcm_level} v(xdut.in_n)={vcm_level}
+
+.control
+op
+let input_cm_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
+print input_cm_error_mv
+
+* voltage injection
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = 1
+ac dec 40 1m 1g
+set voltage_run = $curplot
+let tv = -(v(outp) - v(outn)) / (v(feedback_p) - v(feedback_n))
+
+* current injection
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+ac dec 40 1m 1g
+let forward = i(vproben) - i(vprobep)
+let ti = (2 - forward) / forward
+
+* loop gain and margin
+let tv = {$voltage_run}.tv
+let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+let loop_gain_db = db(loop_gain)
+let loop_phase_deg = 180 / pi * cph(loop_gain)
+meas ac ugf_hz when loop_gain_db=0 fall=1
+meas ac phase_at_ugf_deg find loop_phase_deg at=ugf_hz
+let pm_deg = 180 + phase_at_ugf_deg
+print pm_deg
+
+* fast settle on
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter vsettle = 0
+op
+let input_cm_error_settle_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
+print input_cm_error_settle_mv
+
+* voltage injection, fast settle on
+alter @vprobep[acmag] = 1
+alter @vproben[acmag] = 1
+ac dec 40 1m 1g
+set voltage_run = $curplot
+let tv = -(v(outp) - v(outn)) / (v(feedback_p) - v(feedback_n))
+
+* current injection, fast settle on
+alter @vprobep[acmag] = 0
+alter @vproben[acmag] = 0
+alter @iprobep[acmag] = 1
+alter @iproben[acmag] = 1
+ac dec 40 1m 1g
+let forward = i(vproben) - i(vprobep)
+let ti = (2 - forward) / forward
+
+* loop gain and margin, fast settle on
+let tv = {$voltage_run}.tv
+let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+let loop_gain_db = db(loop_gain)
+let loop_phase_deg = 180 / pi * cph(loop_gain)
+meas ac ugf_settle_hz when loop_gain_db=0 fall=1
+meas ac phase_at_ugf_settle_deg find loop_phase_deg at=ugf_settle_hz
+let pm_settle_deg = 180 + phase_at_ugf_settle_deg
+print pm_settle_deg
+.endc
+.end

@@ -1,0 +1,80 @@
+Design notes
+============
+
+Failures met on the way to the first cut, each with its cause and the fix that the netlists now
+carry. Figures are from ``signoff sim`` of the named bench on the schematic.
+
+booster_p pair on pfet_01v8
+   The first booster_p used a pfet_01v8 pair. Its weak-inversion Vsg of about 0.8 V (1 V at
+   0 °C) put the booster's tail above what a 1.62 V supply leaves over the sense node, so the
+   tail device went into triode. The pair is now pfet_01v8_lvt with its well on VDD, whose body
+   effect gives a Vsg between the two headroom bounds.
+
+Mirror ratios through devices of different sizes
+   The OTA tail and the load parts were first copies of bias diodes of other sizes, and their
+   currents missed the targets. Every mirror now repeats one unit device (for example the ten
+   tail units of the vtail diode), and vload comes from a replica of one load unit with its own
+   cascode and its drain held at vref_p.
+
+booster_n mirror
+   With a pfet_01v8 mirror the booster_n diode took so much of the supply that the NMOS pair
+   had no room under it. The mirror is now pfet_01v8_lvt.
+
+References from one lvt device
+   References taken from the Vgs of a single lvt device spread too far over the corners. vref_p is
+   now the supply less the Vsg difference of a dense and a sparse pfet_01v8, and vref_n an lvt
+   follower of vcm.
+
+B-sources in the benches
+   A behavioural source that computed input_cm_error_mv inside the netlist made the operating
+   point fail to converge. The benches now compute every figure with ``let`` in the control
+   section.
+
+Operating point at 0 °C
+   At 0 °C each pseudo-resistor conducts about 4e-16 S, and BSIM4 computes the currents of the
+   stack to only about 1e-18 A there, so the OTA input nodes moved by several millivolts from one
+   Newton step to the next. The operating point failed, ngspice fell back to a transient
+   operating point, and closed_loop printed input_cm_error_mv = -303 mV with a gain 0.2 dB low.
+   gmin stepping and source stepping failed too. The configuration now sets ``vntol=1e-3`` and
+   ``itl1=3000``, and each bench gives ``.nodeset`` of the OTA inputs at vcm. With these the
+   operating point converges at every corner and mismatch sample seen so far, and the
+   input_cm_error rows hold it within ±20 mV. The function gain at tt did not move (39.976 dB
+   with and without the looser vntol). gmin stays at 1e-18.
+
+booster_p sense device in triode
+   The NMOS cascode (nfet_01v8, W = 60 µm) needed a Vgs of 0.64 V at tt because its source sits
+   0.48 V above the substrate. Its gate then sat above booster_p's tail less a saturation
+   voltage, and the booster's sense device ran 40 mV into triode (headroom bench). The OTA gain was
+   98 dB at tt instead of 110 dB. The cascode is now nfet_01v8_lvt with W = 120 µm, and the
+   booster_p pair is the longest lvt bin (W = 2.5 µm, L = 8 µm), which raises its Vsg. The least
+   margin of that device is now 25 mV at ff_hot.
+
+Input devices at 0.21 V
+   vref_n, an lvt follower of vcm with 0.25 µA, left the input devices 0.21 V of Vds, where the
+   plan asks for 0.3 V. At 60 nA the follower's Vgs is smaller and the input devices get 0.27 V.
+   The worst CMRR sample rose from 59.6 dB to 69.7 dB at ff_hot together with the cascode change.
+
+CMFB at 1.62 V and 0 °C
+   With the outputs at ±0.15 V at ss_cold, the pfet_01v8 diodes of the CMFB (W = 5 µm, L = 5 µm,
+   1 µA) needed a Vsg of 1.24 V, and the pair that senses the high output went 55 mV into
+   triode. The output common mode then rose 39 mV. The diodes and the CMFB-driven load parts are
+   now W = 10 µm, the tails W = 8 µm for a lower saturation voltage, and the pairs W = 1 µm,
+   L = 8 µm for a linear range near the swing. The least margin is now 6 mV at ss_cold and the
+   common-mode shift at the swing ends is 8 mV.
+
+booster_n loops unstable
+   loop_boost gave -31° of phase margin on both booster_n loops at tt, and a kick in a transient
+   grew into a 1 Vpp oscillation near 13 MHz on gp_p. The booster output drives only the lvt
+   cascode's gate, whose capacitance is bootstrapped by its source, so the loop had no dominant
+   pole. A 0.5 pF MIM capacitor from each booster_n output to VDD gives it one. The loops now
+   cross at 1.5 MHz with 80° of margin.
+
+Signal loop crossover
+   The plan put the signal loop's crossover near 45 kHz. loop_dm finds it near 0.9 MHz, because
+   above about 27 Hz the 100 kΩ electrode resistance, not Cin, sets the feedback divider, and
+   the feedback factor rises until 1/(2π·100 kΩ·0.6 pF) = 2.65 MHz. The margin is 114°, so no
+   change was made, but the cascode and sense-node poles must stay well above 1 MHz.
+
+Measures across plots in the band bench
+   A ``meas`` that named a vector of an earlier AC plot (the -3 dB level) found nothing after the
+   second AC run. The level and the first corner are now carried in shell variables.
