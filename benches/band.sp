@@ -30,6 +30,7 @@ set corner_level = "$&corner_db"
 meas ac f_hp_hz when gain_db=$corner_level rise=1
 meas ac f_lp_hz when gain_db=$corner_level fall=last
 set f_hp_first = "$&f_hp_hz"
+wrdata band_gain.txt gain_db
 
 * gmin ten times lower must move the high-pass corner by under 10 %
 option gmin=1e-19

@@ -40,6 +40,7 @@ meas tran in_s integ in_sin from=100m to=300m
 meas tran in_c integ in_cos from=100m to=300m
 let gain_10hz_db = 20 * log10(sqrt(out_s ^ 2 + out_c ^ 2) / sqrt(in_s ^ 2 + in_c ^ 2))
 print gain_10hz_db
+wrdata function_output.txt output
 let output_cm = (v(outp) + v(outn)) / 2
 meas tran output_cm_max max output_cm from=100m to=300m
 meas tran output_cm_min min output_cm from=100m to=300m

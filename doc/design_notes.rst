@@ -37,9 +37,15 @@ Operating point at 0 °C
    operating point, and closed_loop printed input_cm_error_mv = -303 mV with a gain 0.2 dB low.
    gmin stepping and source stepping failed too. The configuration now sets ``vntol=1e-3`` and
    ``itl1=3000``, and each bench gives ``.nodeset`` of the OTA inputs at vcm. With these the
-   operating point converges at every corner and mismatch sample seen so far, and the
-   input_cm_error rows hold it within ±20 mV. The function gain at tt did not move (39.976 dB
-   with and without the looser vntol). gmin stays at 1e-18.
+   operating point converges at every corner and mismatch sample seen so far. The function gain
+   at tt did not move (39.976 dB with and without the looser vntol). gmin stays at 1e-18.
+
+   A floor remains. An off settle device at zero Vds is computed to conduct about ±1e-17 A,
+   whatever its gate voltage, which is floating-point rounding in the model. Through the 1e15 Ω
+   of the cold stack this leaves the OTA inputs up to about 20 mV from the outputs in the
+   operating point at 0 °C (worst -19.9 mV in a cmrr sample at ss_cold, against the ±20 mV
+   rows). The same rounding makes the band bench's two operating points differ by 16 mV at
+   ss_cold, so the gmin row reads 30.6 % there. It is listed in signoff/pending.
 
 booster_p sense device in triode
    The NMOS cascode (nfet_01v8, W = 60 µm) needed a Vgs of 0.64 V at tt because its source sits
@@ -78,3 +84,29 @@ Signal loop crossover
 Measures across plots in the band bench
    A ``meas`` that named a vector of an earlier AC plot (the -3 dB level) found nothing after the
    second AC run. The level and the first corner are now carried in shell variables.
+
+Settle sink switched on its gate
+   The first settle bias switched the gate of its nfet sink between ibias and ground. At each
+   settle_n edge the grounding device turned on before the pass device opened, which shorted the
+   ibias line for a fraction of a microsecond. In a scratch transient outside CI, ibias fell from 0.67 V to 0.28 V and vref_p rose to
+   1.79 V. With the netlists of that time the booster_n loops then oscillated and the transient
+   stalled. The sink gate now stays on ibias and a switch in its drain turns it on and off. The
+   disturbance on ibias is now 2 to 7 mV.
+
+Settle replica at six diodes
+   With six diodes in the settle mirror the settle device showed 28 to 32 MΩ, under the 30 MΩ
+   floor at tt and ff_hot. A seventh diode lowers the current per replica copy to about 0.9 nA,
+   and the device now shows 33 to 37 MΩ (a scratch run of one pseudo-resistor on the bias, outside
+   CI).
+
+Bias current over its budget
+   The plan books 3 µA for the bias with ibias. A scratch run outside CI put the bias at about
+   7.6 µA, in the existing mirrors and not in the settle section. The channel's 23.3 µA still meets the 40 µA limit, and
+   the mirrors have not been trimmed yet.
+
+High-pass corner at ff_hot
+   f_HP is 0.757 Hz at ff_hot, under the 1 Hz limit but above the plan's 0.5 Hz. At 70 °C the
+   zero-biased drain junction of the settle device, which bridges the whole pseudo-resistor,
+   conducts more than the two-device stack it bridges (about 1.4 pS against 0.8 pS in a scratch
+   run of one pseudo-resistor, outside CI). Splitting the settle device into two in series, each
+   in its own well, would halve that term. It has not been done yet.
