@@ -2,13 +2,14 @@
 .include ../ip/channel.spice
 
 .param vcm_level=0.9
+.param interferer_peak=50m
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm_level}
 IBIAS vdd ibias 1u
 VSETTLE settle_n 0 {vdd}
 
-* electrodes: +-300 mV offsets, 2 mVpp differential at 10 Hz, 50 mV peak common mode at 50 Hz
-VINTERFERER interferer 0 sin(0 50m 50)
+* electrodes: +-300 mV offsets, 2 mVpp differential at 10 Hz, 50 Hz common mode (50 mV peak unless set)
+VINTERFERER interferer 0 sin(0 {interferer_peak} 50)
 VOFFP offset_p interferer {vcm_level + 0.3}
 VOFFN offset_n interferer {vcm_level - 0.3}
 VTONEP electrode_p offset_p sin(0 0.5m 10)

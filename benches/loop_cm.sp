@@ -38,7 +38,8 @@ CWIN in_n vss 20f
 
 .param vcm_level=0.9
 VDD vdd 0 {vdd}
-VCM vcm 0 {vcm_level}
+* 10 mV step of the reference at 10 us for the transient
+VCM vcm 0 dc {vcm_level} pwl(0 {vcm_level} 10u {vcm_level} 10.1u {vcm_level + 0.01})
 IBIAS vdd ibias 1u
 VSETTLE settle_n 0 {vdd}
 
@@ -85,5 +86,19 @@ meas ac ugf_hz when loop_gain_db=0 fall=1
 meas ac phase_at_ugf_deg find loop_phase_deg at=ugf_hz
 let pm_deg = 180 + phase_at_ugf_deg
 print pm_deg
+
+* output common mode after the 10 mV step, probes idle
+alter @iprobe[acmag] = 0
+tran 20n 60u
+let output_cm = (v(outp) + v(outn)) / 2
+meas tran cm_before find output_cm at=9u
+meas tran cm_after find output_cm at=60u
+meas tran cm_peak max output_cm from=10u to=60u
+let cm_step_peak_pct = 100 * (cm_peak - cm_before) / (cm_after - cm_before)
+print cm_step_peak_pct
+let cm_step_error = abs(output_cm - cm_after)
+meas tran cm_step_settled when cm_step_error=0.5m fall=last
+let cm_step_settle_us = 1e6 * (cm_step_settled - 10.1u)
+print cm_step_settle_us
 .endc
 .end
