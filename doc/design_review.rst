@@ -45,8 +45,9 @@ First review
      - Each load is split into a fixed part on vload and a CMFB-driven part. The vcmfb diode sits
        on the vcm-sensing drains (see SR-2).
      - loop_cm at every corner with the loads at their noise size. CI: 83.5° at worst
-       (ff_hot).
-       The 10 mV common-mode step transient is not built yet and is listed in signoff/pending.
+       (ff_hot). loop_cm also steps vcm by 10 mV in a transient, and the project row
+       cmfb_step_peak holds the output common mode's peak within 120 % of its final step.
+       sim: no overshoot at tt (peak 100 %), settled within 0.5 mV in 1.7 µs.
    * - DR-4
      - The PMOS load at gm/ID 6 with vref_p = VDD - 0.25 V loses 10 to 20 dB of gain, and
        booster_n's diode side has no Vds.
@@ -68,8 +69,9 @@ First review
      - blocks cmrr_50hz
      - vref_n is lifted so that the input devices keep about 0.27 V. Booster pairs have 20 µm²
        or more. The function bench carries a 50 mV interferer.
-     - cmrr with 30 samples at every corner. CI: worst sample 69.3 dB (tt). The function run
-       at ss_cold with interferers of 0 and 150 mV peak is not built yet and is listed.
+     - cmrr with 30 samples at every corner. CI: worst sample 69.3 dB (tt). The function bench
+       at ss_cold with interferers of 0 and 150 mV peak (project row function_interferer).
+       sim: 39.991 dB and 39.994 dB.
    * - DR-7
      - A strong settle switch is below threshold at ss_cold, or moves the feedback pole below
        the crossover.
@@ -86,7 +88,9 @@ First review
        operating-point options were set, see the design notes.
      - The planted fault no_op_stepping turns gmin and source stepping off. CI: input_cm_error_mv
        reads -159 to +161 mV in 7 of 9 closed_loop runs, but the transient operating point stops
-       at 27 °C at ss_cold and ff_hot, which signoff does not count as a catch. Listed.
+       at 27 °C at ss_cold and ff_hot, which signoff does not count as a catch. Listed. The
+       planted fault dropped_op_options drops the options that make the 0 °C operating point
+       converge; input_cm_error_mv then reads -307 to -727 mV at 0 °C.
    * - DR-9
      - .noise leaves out the junction noise of the pseudo-resistors, about 1 µVrms at ff_hot.
      - loses margin
