@@ -3,7 +3,7 @@
 CONFIG := signoff/channel.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-BENCHES := headroom function closed_loop ota_gain band noise supply cmrr offset loop_dm loop_cm loop_boost startup overload
+BENCHES := headroom function closed_loop ota_gain band noise supply cmrr offset loop_dm loop_cm loop_boost startup overload settle
 
 .PHONY: all venv tables sizes capacitors demo test pytest signoff plots $(BENCHES)
 

@@ -135,10 +135,12 @@ lvt follower of vcm at 60 nA, which leaves the input devices about 0.27 V of Vds
 Each pseudo-resistor is two minimum pfet_01v8 (0.42/2 µm) in series, each with gate, source and
 well tied, so no junction on an OTA input is reverse-biased. A settle device (0.42/1 µm) bridges
 each pseudo-resistor. While settle_n is low, a replica of nine settle devices fed with one mirror
-unit sets its gate so that it shows 33 to 37 MΩ at every corner. It is sized from its current in
-saturation, because with the inputs below the outputs the device has its source on the output
-side. While settle_n is high its gate is at VDD. The settle section draws about 92 nA while
-settle_n is low and leakage only while it is high.
+unit sets its gate, and the settle bench measures 34.0 MΩ at tt, 37.2 MΩ at ss_cold and
+32.8 MΩ at ff_hot. It is sized from its current in saturation, because with the inputs below the
+outputs the device has its source on the output side. With the input 150 mV under the output it
+still passes 1.43 nA at ss_cold, which recovers 150 mV on 62 pF in 6.5 ms. While settle_n is high
+its gate is at VDD. The settle section draws about 0.1 µA while settle_n is low and leakage only
+while it is high.
 
 Device sizes with their reasons are printed by ``make sizes`` and kept in design/sizes.csv, which
 a test holds equal to the netlists.

@@ -95,18 +95,27 @@ Settle sink switched on its gate
 
 Settle replica at six diodes
    With six diodes in the settle mirror the settle device showed 28 to 32 MΩ, under the 30 MΩ
-   floor at tt and ff_hot. A seventh diode lowers the current per replica copy to about 0.9 nA,
-   and the device now shows 33 to 37 MΩ (a scratch run of one pseudo-resistor on the bias, outside
-   CI).
+   floor at tt and ff_hot (a scratch run of one pseudo-resistor on the bias, outside CI). A
+   seventh diode lowers the current per replica copy to about 0.9 nA. The settle bench now gives
+   34.0 MΩ at tt, 37.2 MΩ at ss_cold and 32.8 MΩ at ff_hot, and a project row holds it within
+   30 to 100 MΩ.
 
 Bias current over its budget
    The plan books 3 µA for the bias with ibias. A scratch run outside CI put the bias at about
    7.6 µA, in the existing mirrors and not in the settle section. The channel's 23.3 µA still meets the 40 µA limit, and
    the mirrors have not been trimmed yet.
 
-High-pass corner at ff_hot
+High-pass corner at ff_hot, two attempts
    f_HP is 0.757 Hz at ff_hot, under the 1 Hz limit but above the plan's 0.5 Hz. At 70 °C the
    zero-biased drain junction of the settle device, which bridges the whole pseudo-resistor,
    conducts more than the two-device stack it bridges (about 1.4 pS against 0.8 pS in a scratch
-   run of one pseudo-resistor, outside CI). Splitting the settle device into two in series, each
-   in its own well, would halve that term. It has not been done yet.
+   run of one pseudo-resistor, outside CI).
+
+   We tried a settle pair, one device in series with another and each in its own well, so that
+   the junctions add in series. With five replica copies it gave 37 to 42 MΩ and f_HP = 0.50 Hz
+   at ff_hot (settle and band benches). With a middle node of its own, the pair left that node
+   with nothing but junctions at zero bias, and at 0 °C the operating point fell back to a
+   transient one (input_cm_error_mv = -578 mV, OTA gain 53 dB at ss_cold). Sharing the stack's
+   middle node instead still failed the 0 °C operating point at tt (-107 mV) and at ss_cold in
+   the CI run. Both were taken out, and the single settle device stands. A pair needs an
+   operating point at 0 °C that does not rest on sub-femtoampere currents first.
