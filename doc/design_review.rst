@@ -47,7 +47,7 @@ First review
      - loop_cm at every corner with the loads at their noise size. CI: 83.5° at worst
        (ff_hot). loop_cm also steps vcm by 10 mV in a transient, and the project row
        cmfb_step_peak holds the output common mode's peak within 120 % of its final step.
-       sim: no overshoot at tt (peak 100 %), settled within 0.5 mV in 1.7 µs.
+       CI: no overshoot at any corner (peak 100 %). sim: settled within 0.5 mV in 1.7 µs at tt.
    * - DR-4
      - The PMOS load at gm/ID 6 with vref_p = VDD - 0.25 V loses 10 to 20 dB of gain, and
        booster_n's diode side has no Vds.
@@ -71,7 +71,7 @@ First review
        or more. The function bench carries a 50 mV interferer.
      - cmrr with 30 samples at every corner. CI: worst sample 69.3 dB (tt). The function bench
        at ss_cold with interferers of 0 and 150 mV peak (project row function_interferer).
-       sim: 39.991 dB and 39.994 dB.
+       CI: 39.991 dB and 39.994 dB.
    * - DR-7
      - A strong settle switch is below threshold at ss_cold, or moves the feedback pole below
        the crossover.
@@ -119,8 +119,10 @@ Second review
      - startup prints input_cm_error_mv after release, held to ±20 mV at every corner by the
        project row input_cm_startup. The overload bench steps the electrodes' common mode by
        -300 mV, which leaves the inputs below the outputs. CI: 0.03 to 0.06 mV after release,
-       recovery from the step in 3.2 to 3.8 ms. A scratch run of one pseudo-resistor on the bias,
-       outside CI, gave 33 to 37 MΩ at the three corners.
+       recovery from the step in 3.2 to 3.8 ms. The settle bench measures one pseudo-resistor on
+       the bias (project rows settle_resistance, 30 to 100 MΩ, and settle_current_low, at least
+       the 0.47 nA that recovers 150 mV on 62 pF in 20 ms). CI: 32.8 to 37.2 MΩ, and 1.43 nA at
+       worst with the input 150 mV under the output.
    * - SR-2
      - With the CMFB diode on the output-sensing drains, vcmfb is a high-impedance node and the
        CMFB loop crosses near 1.6 MHz with about 2° of margin.

@@ -50,8 +50,10 @@ an extracted netlist.
 The project's own rows hold the OTA's input common mode within ±20 mV of its output common mode
 at every operating point (worst -19.9 mV, a cmrr sample at ss_cold), keep every stack, booster
 and CMFB device saturated at rest and with the outputs at ±0.15 V (least margin 6.3 mV, ss_cold),
-and ask that ten times less gmin move the high-pass corner by under 10 %, which is missed at
-ss_cold (see signoff/pending). The stretch rows are missed: noise 4.41 µVrms against 4 and CMRR
+keep the settle resistance within 30 to 100 MΩ (32.8 to 37.2 MΩ), check the transient gain at
+ss_cold with 0 and 150 mV interferers (39.991 and 39.994 dB) and the CMFB's response to a 10 mV
+step (no overshoot), and ask that ten times less gmin move the high-pass corner by under 10 %,
+which is missed at ss_cold (see signoff/pending). The stretch rows are missed: noise 4.41 µVrms against 4 and CMRR
 69.3 dB against 80.
 
 ## Ports
