@@ -119,3 +119,13 @@ High-pass corner at ff_hot, two attempts
    middle node instead still failed the 0 °C operating point at tt (-107 mV) and at ss_cold in
    the CI run. Both were taken out, and the single settle device stands. A pair needs an
    operating point at 0 °C that does not rest on sub-femtoampere currents first.
+
+Departures from the plan's device targets
+   The sizing script reads these operating points back from the gm/ID tables (tt, 27 °C), and
+   they differ from the plan's targets. The input pair runs at gm/ID 19 (plan 10 to 15) with a
+   Vgs of 0.58 V before body effect. Its 512 µm² a side sets the flicker noise either way, the
+   higher gm/ID lowers the thermal noise, and the headroom bench shows every stack device
+   saturated at every corner. The PMOS loads run at gm/ID 10.4 (plan about 8), which adds load
+   noise, and the total stays at 4.4 µVrms at worst. The booster_n pair runs at gm/ID 10.5 (plan
+   about 8), so its output floor is about 60 mV higher than planned, and its sense devices keep
+   46 mV of margin at ss_cold. None of these was changed for the first cut.

@@ -23,28 +23,29 @@ after power-up or an overload.
 
 ## Results
 
-Worst value over the corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C) and ff_hot (1.98 V,
-70 °C), from `signoff run signoff/channel.toml` (the CI run) on the schematic netlists under ip/,
-with junction areas and estimated wire capacitance. No layout is drawn yet, so no figure is from
+Figures at typical and the worst over the corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C) and
+ff_hot (1.98 V, 70 °C), from `signoff run signoff/channel.toml` (the CI run, whose values are in
+build/signoff/channel/spec/values.csv) on the schematic netlists under ip/, with junction areas
+and estimated wire capacitance. No layout is drawn yet, so no figure is from
 an extracted netlist.
 
-| Row | Specification | Result (schematic) | Where |
+| Row | Specification | tt (schematic) | Worst corner (schematic) |
 |---|---|---|---|
-| Closed-loop gain at 10 Hz | 40 dB ±0.3 dB | 39.962 to 39.991 dB | ff_hot 70 °C / tt 27 °C |
-| Transient gain at 10 Hz, typical | 40 dB ±0.3 dB | 39.990 dB | tt |
-| Transient gain at 10 Hz, every corner | 40 dB ±0.3 dB | 39.882 dB | ff_hot |
-| OTA DC gain | ≥ 85 dB | 104.96 dB | ff_hot 70 °C |
-| Input noise, 0.5 to 250 Hz (.noise) | ≤ 8 µVrms (stretch 4) | 4.41 µVrms | ff_hot |
-| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 69.3 dB | tt |
-| Input offset, mean + 3σ of 30 samples | ±3 mV | 1.21 mV | ff_hot |
-| High-pass corner | ≤ 1 Hz | 0.757 Hz | ff_hot |
-| Low-pass corner | ≥ 250 Hz | 16.3 kHz | ss_cold |
-| Supply current | ≤ 40 µA at tt | 23.3 µA | tt |
-| Signal loop phase margin | ≥ 60° | 112.3° | ss_cold |
-| CMFB loop phase margin | ≥ 45° | 83.5° | ff_hot |
-| Booster loops, NMOS cascodes | ≥ 45° | 75.6° | ss_cold |
-| Booster loops, PMOS cascodes | ≥ 45° | 78.4° | ff_hot |
-| Start-up, power-on to settled outputs | ≤ 50 ms | 4.33 ms | ss_cold |
+| Closed-loop gain at 10 Hz | 40 dB ±0.3 dB | 39.990 dB at 27 °C | 39.962 dB, ff_hot 70 °C |
+| Transient gain at 10 Hz, typical | 40 dB ±0.3 dB | 39.990 dB | |
+| Transient gain at 10 Hz, every corner | 40 dB ±0.3 dB | 39.990 dB | 39.882 dB, ff_hot |
+| OTA DC gain | ≥ 85 dB | 112.0 dB at 27 °C | 105.0 dB, ff_hot 70 °C |
+| Input noise, 0.5 to 250 Hz (.noise) | ≤ 8 µVrms (stretch 4) | 4.20 µVrms | 4.41 µVrms, ff_hot |
+| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 69.3 dB | 69.3 dB, tt |
+| Input offset, mean ± 3σ of 30 samples | ±3 mV | -1.15 to 1.20 mV | 1.21 mV, ff_hot |
+| High-pass corner | ≤ 1 Hz | 6.4 mHz | 0.757 Hz, ff_hot |
+| Low-pass corner | ≥ 250 Hz | 18.1 kHz | 16.3 kHz, ss_cold |
+| Supply current | ≤ 40 µA at tt | 23.3 µA | |
+| Signal loop phase margin | ≥ 60° | 113.9° | 112.3°, ss_cold |
+| CMFB loop phase margin | ≥ 45° | 84.3° | 83.5°, ff_hot |
+| Booster loops, NMOS cascodes | ≥ 45° | 76.3° | 75.6°, ss_cold |
+| Booster loops, PMOS cascodes | ≥ 45° | 79.8° | 78.4°, ff_hot |
+| Start-up, power-on to settled outputs | ≤ 50 ms | 3.77 ms | 4.33 ms, ss_cold |
 | Model against transistors | ±0.1 dB | not built yet | |
 
 The project's own rows hold the OTA's input common mode within ±20 mV of its output common mode
