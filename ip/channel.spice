@@ -13,8 +13,8 @@
 * input and feedback capacitors, top plates on the OTA inputs
 XCINP in_p inp cin_array
 XCINN in_n inn cin_array
-XCFP in_p outn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCFN in_n outp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCFP in_p outn sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ one 17 x 17 um unit (0.6 pF), the same unit as Cin so the ratio is exactly 100
+XCFN in_n outp sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ one 17 x 17 um unit (0.6 pF), the same unit as Cin so the ratio is exactly 100
 
 * pseudo-resistors across the feedback capacitors
 XRFP in_p outn vsettle pseudo_res
