@@ -28,7 +28,7 @@ capacitors: $(PYTHON)
 
 # the function bench at typical
 demo:
-	signoff sim $(CONFIG) function --corner tt | grep -E "^function|^row function_tt"
+	signoff sim $(CONFIG) function --corner tt | grep -E "^function tt:|^row function_tt"
 
 test: pytest signoff
 

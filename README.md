@@ -82,7 +82,8 @@ make test     # pytest, then signoff run signoff/channel.toml
 `make test` makes a Python virtual environment under build/ with the packages of
 requirements.txt (numpy and pytest; scipy is not needed yet). `make tables` reruns the gm/ID
 sweeps, `make sizes` prints every device's size with its reason and rewrites design/sizes.csv,
-and `make <bench>` runs one bench at every corner (for example `make loop_boost`).
+`make <bench>` runs one bench at every corner (for example `make loop_boost`), and `make plots`
+redraws the datasheet's plots (it adds matplotlib to the environment).
 .ci/run installs what is missing and runs `make test` with an empty HOME.
 
 ## Layout of the repository
