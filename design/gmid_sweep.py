@@ -29,7 +29,7 @@ RUN_TIMEOUT = 1800
 DEVICES = {
     "nfet_01v8": {"polarity": 1, "lengths": [0.5, 1, 2, 4, 8, 13]},
     "pfet_01v8": {"polarity": -1, "lengths": [0.5, 1, 2, 4, 5, 8]},
-    "pfet_01v8_lvt": {"polarity": -1, "lengths": [0.5, 1, 2, 4, 6]},
+    "pfet_01v8_lvt": {"polarity": -1, "lengths": [0.5, 1, 2, 4, 8]},
 }
 
 COLUMNS = ["l", "vgs", "id", "gm_id", "id_w", "gm_gds", "vdsat", "ft", "noise"]

@@ -119,4 +119,4 @@ def test_real_tables_are_plausible():
     assert 1e-12 < point["noise"] < 1e-8
 
     assert gmid.lengths("nfet_01v8") == [0.5, 1, 2, 4, 8, 13]
-    assert gmid.lengths("pfet_01v8_lvt") == [0.5, 1, 2, 4, 6]
+    assert gmid.lengths("pfet_01v8_lvt") == [0.5, 1, 2, 4, 8]
