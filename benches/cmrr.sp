@@ -21,11 +21,14 @@ XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 op
 let input_cm_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
 print input_cm_error_mv
+
+* each gain is per volt of its own drive, read at the electrodes
 ac lin 1 50 50
-let differential_gain = mag(v(outp) - v(outn))
-alter vinn ac = 0.5
+let differential_gain = mag(v(outp) - v(outn)) / mag(v(electrode_p) - v(electrode_n))
+alter vinp ac = 1
+alter vinn ac = 1
 ac lin 1 50 50
-let common_gain = mag(v(outp) - v(outn))
+let common_gain = mag(v(outp) - v(outn)) / mag((v(electrode_p) + v(electrode_n)) / 2)
 let cmrr_50hz_db = db(ac1.differential_gain / common_gain)
 print cmrr_50hz_db
 .endc

@@ -98,7 +98,7 @@ Performance
      - 25.0
      - > 0 (project)
 
-The mismatch rows take 30 samples at each corner. The worst CMRR at 50 Hz is 69.3 dB (tt; the
+The mismatch rows take 30 samples at each corner. The worst CMRR at 50 Hz is 63.3 dB (tt; the
 specification asks 60 dB, the stretch goal 80 dB). Offset as mean plus three sigma is 1.21 mV at
 worst (ff_hot; limit 3 mV).
 

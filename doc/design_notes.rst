@@ -58,7 +58,8 @@ booster_p sense device in triode
 Input devices at 0.21 V
    vref_n, an lvt follower of vcm with 0.25 µA, left the input devices 0.21 V of Vds, where the
    plan asks for 0.3 V. At 60 nA the follower's Vgs is smaller and the input devices get 0.27 V.
-   The worst CMRR sample rose from 59.6 dB to 69.7 dB at ff_hot together with the cascode change.
+   The worst CMRR sample rose from 53.6 dB to 63.7 dB at ff_hot together with the cascode change
+   (figures corrected for the cmrr bench's drive, see below).
 
 CMFB at 1.62 V and 0 °C
    With the outputs at ±0.15 V at ss_cold, the pfet_01v8 diodes of the CMFB (W = 5 µm, L = 5 µm,
@@ -129,3 +130,13 @@ Departures from the plan's device targets
    noise, and the total stays at 4.4 µVrms at worst. The booster_n pair runs at gm/ID 10.5 (plan
    about 8), so its output floor is about 60 mV higher than planned, and its sense devices keep
    46 mV of margin at ss_cold. None of these was changed for the first cut.
+
+CMRR bench 6 dB high
+   The cmrr bench drove 1 V differentially (ac 0.5 and -0.5) but only 0.5 V of common mode
+   (both sources at ac 0.5), and divided the two output differences as if both drives were 1 V.
+   Every CMRR figure it printed was 6.02 dB high, so the worst of 30 samples at tt was 63.3 dB
+   and not 69.3 dB. The bench now divides each output by its own drive, read at the electrodes,
+   and drives the common mode with 1 V. tests/test_benches.py runs the bench's sources and control
+   section in plain ngspice on an ideal channel with a known differential and common-mode gain,
+   which must read 80, 60 and 40 dB to 0.01 dB. On that stand-in the old bench read 86.02 dB
+   for 80 dB.

@@ -69,7 +69,7 @@ First review
      - blocks cmrr_50hz
      - vref_n is lifted so that the input devices keep about 0.27 V. Booster pairs have 20 µm²
        or more. The function bench carries a 50 mV interferer.
-     - cmrr with 30 samples at every corner. CI: worst sample 69.3 dB (tt). The function bench
+     - cmrr with 30 samples at every corner. sim: worst sample 63.3 dB (tt). The function bench
        at ss_cold with interferers of 0 and 150 mV peak (project row function_interferer).
        CI: 39.991 dB and 39.994 dB.
    * - DR-7

@@ -36,7 +36,7 @@ an extracted netlist.
 | Transient gain at 10 Hz, every corner | 40 dB ±0.3 dB | 39.990 dB | 39.882 dB, ff_hot |
 | OTA DC gain | ≥ 85 dB | 112.0 dB at 27 °C | 105.0 dB, ff_hot 70 °C |
 | Input noise, 0.5 to 250 Hz (.noise) | ≤ 8 µVrms (stretch 4) | 4.20 µVrms | 4.41 µVrms, ff_hot |
-| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 69.3 dB | 69.3 dB, tt |
+| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 63.3 dB | 63.3 dB, tt |
 | Input offset, mean ± 3σ of 30 samples | ±3 mV | -1.15 to 1.20 mV | 1.21 mV, ff_hot |
 | High-pass corner | ≤ 1 Hz | 6.4 mHz | 0.757 Hz, ff_hot |
 | Low-pass corner | ≥ 250 Hz | 18.1 kHz | 16.3 kHz, ss_cold |
@@ -55,7 +55,7 @@ keep the settle resistance within 30 to 100 MΩ (32.8 to 37.2 MΩ), check the tr
 ss_cold with 0 and 150 mV interferers (39.991 and 39.994 dB) and the CMFB's response to a 10 mV
 step (no overshoot), and ask that ten times less gmin move the high-pass corner by under 10 %,
 which is missed at ss_cold (see signoff/pending). The stretch rows are missed: noise 4.41 µVrms against 4 and CMRR
-69.3 dB against 80.
+63.3 dB against 80.
 
 ## Ports
 
