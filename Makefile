@@ -3,9 +3,9 @@
 CONFIG := signoff/channel.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-BENCHES := headroom function closed_loop ota_gain band noise supply cmrr offset loop_dm loop_cm loop_boost startup overload settle
+BENCHES := function closed_loop ota_gain band noise supply cmrr offset loop_dm loop_cm loop_boost startup overload settle
 
-.PHONY: all venv tables sizes capacitors demo test pytest signoff plots $(BENCHES)
+.PHONY: all venv tables sizes capacitors demo test pytest signoff plots crossings headroom $(BENCHES)
 
 all: test
 
@@ -35,12 +35,23 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # each bench at every corner
 $(BENCHES):
 	signoff sim $(CONFIG) $@
+
+headroom:
+	signoff sim signoff/headroom.toml headroom
+
+# each block's shortest bench at the crossings of the ranges, into doc/crossings.csv (not in CI)
+crossings:
+	python3 crossings/run.py
 
 plots: $(PYTHON)
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib

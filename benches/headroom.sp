@@ -26,7 +26,7 @@ XBNN sn_n vref_n gn_n vb_bp vdd vss booster_p
 XBPP sp_p vref_p gp_p vb_bn vdd vss booster_n
 XBPN sp_n vref_p gp_n vb_bn vdd vss booster_n
 XCMFB out_p out_n vcm vcmfb vb_cm vdd vss cmfb
-XBIAS ibias vcm settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd vss bias
+XBIAS ibias vcm in_p in_n settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd vss bias
 VSHP out_n in_p {swing}
 VSHN in_n out_p {swing}
 .ends held
@@ -42,9 +42,9 @@ print input_cm_error_mv
 
 * stack and booster devices by model, side p drives out_p
 set nfet = ( xota.xmt1 xota.xmip1 xota.xmin1 xbnp.xmd xbnp.xmo xbnn.xmd xbnn.xmo xbpp.xmt xbpp.xmref xbpp.xmsense xbpn.xmt xbpn.xmref xbpn.xmsense xcmfb.xmtp xcmfb.xmtn xcmfb.xmop xcmfb.xmrp xcmfb.xmon xcmfb.xmrn )
-set pfet = ( xota.xmlfp1 xota.xmlfn1 xota.xmlcp xota.xmlcn xbnp.xmt xbnn.xmt xcmfb.xmds xcmfb.xmdc )
+set pfet = ( xota.xmlfp1 xota.xmlfn1 xbnp.xmt xbnn.xmt xbnp.xmref xbnp.xmsense xbnn.xmref xbnn.xmsense )
 set nfet_lvt = ( xota.xmncp xota.xmncn )
-set pfet_lvt = ( xota.xmpcp xota.xmpcn xbnp.xmref xbnp.xmsense xbnn.xmref xbnn.xmsense xbpp.xmd xbpp.xmo xbpn.xmd xbpn.xmo )
+set pfet_lvt = ( xota.xmlcp xota.xmlcn xcmfb.xmds xcmfb.xmdc xota.xmpcp xota.xmpcn xbpp.xmd xbpp.xmo xbpn.xmd xbpn.xmo )
 
 * margins in mV, at rest in the channel and at the swing ends
 let minima = vector(2)

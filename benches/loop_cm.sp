@@ -28,7 +28,7 @@ XBNN sn_n vref_n gn_n vb_bp vdd vss booster_p
 XBPP sp_p vref_p gp_p vb_bn vdd vss booster_n
 XBPN sp_n vref_p gp_n vb_bn vdd vss booster_n
 XCMFB outp outn vcm vcmfb_cmfb vb_cm vdd vss cmfb
-XBIAS ibias vcm settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd vss bias
+XBIAS ibias vcm in_p in_n settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd vss bias
 
 * estimated wiring
 CWIP in_p vss 20f

@@ -2,6 +2,7 @@
 .include ../ip/channel.spice
 
 .param vcm_level=0.9
+.param start_shift=0
 VDD vdd 0 {vdd}
 VCM vcm 0 {vcm_level}
 IBIAS vdd ibias 1u
@@ -14,7 +15,8 @@ RSP electrode_p inp 100k noisy=0
 RSN electrode_n inn 100k noisy=0
 
 XDUT inp inn outp outn vcm ibias settle_n vdd 0 channel
-.nodeset v(xdut.in_p)={vcm_level} v(xdut.in_n)={vcm_level}
+* start_shift moves the inputs' starting point, to show that no figure depends on it
+.nodeset v(xdut.in_p)={vcm_level + start_shift} v(xdut.in_n)={vcm_level + start_shift}
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
@@ -23,8 +25,28 @@ op
 let input_cm_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
 print input_cm_error_mv
 noise v(outp, outn) vinp dec 20 0.5 250 1
-setplot noise2
 let noise_uvrms = 1e6 * inoise_total
 print noise_uvrms
+
+* again from operating points started 30 mV above and below the output common mode
+set noise_least = "$&noise_uvrms"
+set noise_most = "$&noise_uvrms"
+foreach shift 0.03 -0.03
+  alterparam start_shift = $shift
+  reset
+  op
+  let start_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
+  echo "noise start $shift input_cm_error_mv $&start_error_mv"
+  noise v(outp, outn) vinp dec 20 0.5 250 1
+  let noise_again_uvrms = 1e6 * inoise_total
+  if noise_again_uvrms < $noise_least
+    set noise_least = "$&noise_again_uvrms"
+  end
+  if noise_again_uvrms > $noise_most
+    set noise_most = "$&noise_again_uvrms"
+  end
+end
+let noise_start_spread_pct = 100 * ($noise_most - $noise_least) / $noise_least
+print noise_start_spread_pct
 .endc
 .end

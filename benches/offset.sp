@@ -17,7 +17,7 @@ XBNN sn_n vref_n gn_n vb_bp vdd 0 booster_p
 XBPP sp_p vref_p gp_p vb_bn vdd 0 booster_n
 XBPN sp_n vref_p gp_n vb_bn vdd 0 booster_n
 XCMFB out_p out_n vcm vcmfb vb_cm vdd 0 cmfb
-XBIAS ibias vcm settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd 0 bias
+XBIAS ibias vcm in_p in_n settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd 0 bias
 
 * unity feedback, 2 pF loads
 VFBP out_n in_p 0

@@ -7,7 +7,7 @@ VCM vcm 0 {vcm_level}
 IBIAS vdd ibias 1u
 VSETTLE settle_n 0 0
 
-XBIAS ibias vcm settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd 0 bias
+XBIAS ibias vcm vcm vcm settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd 0 bias
 
 * a is the OTA input side, b the output side at vcm
 VA a 0 dc {vcm_level} ac 1

@@ -27,18 +27,18 @@ TARGETS = [
       for side in ("IN", "IP") for finger in range(1, 5)],
     ("ota", "XMNCP", "nfet_01v8_lvt", 1, None, 5e-6, 120, "lvt in weak inversion keeps Vgs low under booster_p"),
     ("ota", "XMNCN", "nfet_01v8_lvt", 1, None, 5e-6, 120, "lvt in weak inversion keeps Vgs low under booster_p"),
-    ("ota", "XMPCP", "pfet_01v8_lvt", 1, 15.39, 5e-6, None, "lvt keeps the gate above the booster_n floor"),
-    ("ota", "XMPCN", "pfet_01v8_lvt", 1, 15.39, 5e-6, None, "lvt keeps the gate above the booster_n floor"),
+    ("ota", "XMPCP", "pfet_01v8_lvt", 0.5, None, 5e-6, 80, "lvt near weak inversion, low Vsg over booster_n's floor at sf and 0 C"),
+    ("ota", "XMPCN", "pfet_01v8_lvt", 0.5, None, 5e-6, 80, "lvt near weak inversion, low Vsg over booster_n's floor at sf and 0 C"),
     *[("ota", f"XMLF{side}{unit}", "pfet_01v8", 5, 10.39, 1e-6, None, "fixed load unit, low gm for noise")
       for side in ("P", "N") for unit in range(1, 5)],
-    ("ota", "XMLCP", "pfet_01v8", 5, None, 1e-6, 10, "CMFB-driven load part, copy of the CMFB diode"),
-    ("ota", "XMLCN", "pfet_01v8", 5, None, 1e-6, 10, "CMFB-driven load part, copy of the CMFB diode"),
+    ("ota", "XMLCP", "pfet_01v8_lvt", 5, None, 1e-6, 10, "CMFB-driven load part, copy of the lvt CMFB diode"),
+    ("ota", "XMLCN", "pfet_01v8_lvt", 5, None, 1e-6, 10, "CMFB-driven load part, copy of the lvt CMFB diode"),
 
     # booster_p
     ("booster_p", "XMT", "pfet_01v8", 2, None, 1e-6, 8, "tail, same density as the vb_bp diode"),
-    ("booster_p", "XMREF", "pfet_01v8_lvt", 8, None, 0.5e-6, 2.5,
-     "longest lvt bin, narrow for a large Vsg over the cascode's Vgs, 20 um2 for offset"),
-    ("booster_p", "XMSENSE", "pfet_01v8_lvt", 8, None, 0.5e-6, 2.5, "matches XMREF"),
+    ("booster_p", "XMREF", "pfet_01v8", 0.5, None, 0.5e-6, 80,
+     "standard VT in weak inversion, well on the tail, Vsg tracks the cascode's Vgs, 40 um2 for offset"),
+    ("booster_p", "XMSENSE", "pfet_01v8", 0.5, None, 0.5e-6, 80, "matches XMREF"),
     ("booster_p", "XMD", "nfet_01v8", 2, None, 0.5e-6, 2, "mirror diode, long L for gain"),
     ("booster_p", "XMO", "nfet_01v8", 2, None, 0.5e-6, 2, "matches XMD"),
 
@@ -53,17 +53,17 @@ TARGETS = [
     # cmfb
     ("cmfb", "XMTP", "nfet_01v8", 4, None, 1e-6, 8, "wide tail, low Vdsat under the pair at the low output, twin of the vb_cm diode"),
     ("cmfb", "XMTN", "nfet_01v8", 4, None, 1e-6, 8, "wide tail, low Vdsat under the pair at the low output, twin of the vb_cm diode"),
-    *[("cmfb", instance, "nfet_01v8", 8, None, 0.5e-6, 1, "long and narrow for a linear range near the +-0.15 V swing")
+    *[("cmfb", instance, "nfet_01v8", 8, None, 0.5e-6, 4, "moderate inversion, low Vgs leaves the tail room at the low output")
       for instance in ("XMOP", "XMRP", "XMON", "XMRN")],
-    ("cmfb", "XMDS", "pfet_01v8", 5, None, 1e-6, 10, "twin of XMDC keeps both drains alike"),
-    ("cmfb", "XMDC", "pfet_01v8", 5, None, 1e-6, 10, "vcmfb diode at half density, so its drain leaves the pair room at 1.62 V and 0 C"),
+    ("cmfb", "XMDS", "pfet_01v8_lvt", 5, None, 1e-6, 10, "twin of XMDC keeps both drains alike"),
+    ("cmfb", "XMDC", "pfet_01v8_lvt", 5, None, 1e-6, 10, "lvt vcmfb diode leaves the high-side pair room at sf, 1.62 V and 0 C"),
 
     # bias
     ("bias", "XMN0", "nfet_01v8", 4, None, 1e-6, 2, "1 uA reference diode, unit of the NMOS mirrors"),
     ("bias", "XMPH", "pfet_01v8", 4, None, 0.5e-6, 0.42, "dense vref_p diode, minimum W for strong inversion"),
     ("bias", "XMNH", "nfet_01v8", 8, None, 0.5e-6, 2, "twice the reference L for about 0.5 uA"),
-    ("bias", "XMPF", "pfet_01v8", 1, None, 0.5e-6, 40,
-     "sparse follower, vref_p 0.36 to 0.42 V below the supply over corners"),
+    ("bias", "XMPF", "pfet_01v8", 1, None, 0.5e-6, 10,
+     "follower, vref_p about 0.3 V below the supply for the PMOS cascodes at the high swing end"),
     ("bias", "XMPS", "pfet_01v8", 5, None, 1e-6, 5, "load unit copy feeding the follower and the cascode replica"),
     ("bias", "XMRC", "pfet_01v8_lvt", 1, None, 0.5e-6, 4, "OTA cascode density at 0.5 uA"),
     ("bias", "XMRCS", "nfet_01v8", 8, None, 0.5e-6, 2, "twice the reference L for about 0.5 uA"),
@@ -77,9 +77,10 @@ TARGETS = [
     ("bias", "XMNT", "nfet_01v8", 4, None, 1e-6, 2, "vtail diode, unit of the OTA tail"),
     ("bias", "XMNN", "nfet_01v8", 4, None, 1e-6, 2, "vb_bn diode, twin of the booster_n tail"),
     ("bias", "XMNC", "nfet_01v8", 4, None, 1e-6, 8, "vb_cm diode, twin of each CMFB tail"),
-    ("bias", "XMRF", "nfet_01v8_lvt", 2, None, 0.06e-6, 64,
-     "sparse lvt follower, vref_n 0.2 to 0.3 V above the input pair source"),
-    ("bias", "XMRFS", "nfet_01v8", 16, None, 0.06e-6, 0.5, "about 60 nA lifts vref_n so the input devices keep their Vds"),
+    *[("bias", instance, "nfet_01v8_lvt", 2, None, 0.03e-6, 32,
+       "sparse lvt follower of one OTA input, vref_n tracks the input pair's source")
+      for instance in ("XMRFP", "XMRFN")],
+    ("bias", "XMRFS", "nfet_01v8", 16, None, 0.06e-6, 0.5, "about 60 nA for both vref_n followers"),
 
     # bias, settle gate
     ("bias", "Xsettle_inv_n", "nfet_01v8", 0.15, None, None, 0.42, "settle_n inverter, logic only"),
@@ -87,7 +88,7 @@ TARGETS = [
     ("bias", "Xsettle_sink", "nfet_01v8", 16, None, 60e-9, 0.42, "about 60 nA, a 1/17 copy of ibias"),
     ("bias", "Xsettle_sink_on", "nfet_01v8", 0.15, None, None, 0.42, "drain switch of the sink, carries only the sink current"),
     ("bias", "Xsettle_bp_off", "pfet_01v8", 0.15, None, None, 0.42, "turns the PMOS sources off while idle"),
-    *[("bias", f"Xsettle_diode{unit}", "pfet_01v8", 4, None, None, 1, "mirror unit") for unit in range(1, 8)],
+    *[("bias", f"Xsettle_diode{unit}", "pfet_01v8", 4, None, None, 1, "mirror unit") for unit in range(1, 9)],
     *[("bias", f"Xsettle_tail{unit}", "pfet_01v8", 4, None, None, 1, "mirror unit") for unit in range(1, 4)],
     ("bias", "Xsettle_in_ref", "pfet_01v8_lvt", 2, None, None, 4, "low VT leaves tail headroom at 1.62 V"),
     ("bias", "Xsettle_in_fb", "pfet_01v8_lvt", 2, None, None, 4, "matches Xsettle_in_ref"),
@@ -99,7 +100,7 @@ TARGETS = [
      "opens while idle so the pull-up never meets the amplifier output"),
     ("bias", "Xsettle_rep_src", "pfet_01v8", 4, None, None, 1, "mirror unit"),
     *[("bias", f"Xsettle_rep{unit}", "pfet_01v8", 1, None, None, 0.42, "copy of the settle device")
-      for unit in range(1, 10)],
+      for unit in range(1, 11)],
     ("bias", "Xsettle_pullup", "pfet_01v8", 0.15, None, None, 0.42, "vsettle to VDD while idle"),
     ("bias", "Xsettle_src_off", "pfet_01v8", 0.15, None, None, 0.42,
      "parks the replica high so each settle pulse starts with vsettle low"),

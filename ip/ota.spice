@@ -29,20 +29,20 @@ XMNCP out_p gn_p sn_p vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 
 XMNCN out_n gn_n sn_n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ lvt in weak inversion keeps Vgs under the booster_p headroom at ff_hot despite the body effect
 
 * PMOS cascodes, well on source
-XMPCP out_p gp_p sp_p sp_p sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt keeps the gate above the booster floor
-XMPCN out_n gp_n sp_n sp_n sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt keeps the gate above the booster floor
+XMPCP out_p gp_p sp_p sp_p sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt near weak inversion, a low Vsg keeps booster_n's sense device saturated at sf and 0 C
+XMPCN out_n gp_n sp_n sp_n sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt near weak inversion, a low Vsg keeps booster_n's sense device saturated at sf and 0 C
 
 * PMOS loads, four fixed units and one CMFB-driven unit a side
 XMLFP1 sp_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA unit at the vload replica density, low gm for noise
 XMLFP2 sp_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
 XMLFP3 sp_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
 XMLFP4 sp_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-XMLCP sp_p vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ CMFB-driven part, a copy of the CMFB diode
+XMLCP sp_p vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ CMFB-driven part, a copy of the lvt CMFB diode
 XMLFN1 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA unit at the vload replica density, low gm for noise
 XMLFN2 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
 XMLFN3 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
 XMLFN4 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-XMLCN sp_n vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ CMFB-driven part, a copy of the CMFB diode
+XMLCN sp_n vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ CMFB-driven part, a copy of the lvt CMFB diode
 
 * estimated wiring
 CWTAIL tail vss 10f
