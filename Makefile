@@ -1,11 +1,11 @@
-# ECG channel: tables, sizes, tests and benches
+# ECG channel: tables, sizes, layout, tests and benches
 
 CONFIG := signoff/channel.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 BENCHES := function closed_loop ota_gain band noise supply cmrr offset loop_dm loop_cm loop_boost startup overload settle
 
-.PHONY: all venv tables sizes capacitors demo test pytest signoff plots crossings headroom $(BENCHES)
+.PHONY: all venv tables sizes capacitors layout demo test pytest signoff plots crossings headroom $(BENCHES)
 
 all: test
 
@@ -25,6 +25,9 @@ sizes: $(PYTHON)
 
 capacitors: $(PYTHON)
 	$(PYTHON) ip/cin_array.py
+
+layout: $(PYTHON)
+	$(PYTHON) layout/draw.py
 
 # the function bench at typical
 demo:

@@ -13,9 +13,4 @@ XMSENSE out sense tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 p
 XMD mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L for gain
 XMO out mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L for gain
 
-* estimated wiring
-CWTAIL tail vss 5f
-CWMIR mirror vss 5f
-CWOUT out vss 10f
-
 .ends booster_p
