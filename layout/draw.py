@@ -135,7 +135,7 @@ def mos(name, pattern, members):
     cell = gdstk.Cell(name)
     nmos = model.startswith("nfet")
 
-    # columns alternate source and drain; interdigitated patterns start on a drain
+    # source and drain columns, starting on a drain where the pattern needs it
     for first in "SD":
         kinds = [first if i % 2 == 0 else "SD"[first == "S"] for i in range(fingers + 1)]
         nets = []
