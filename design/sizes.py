@@ -29,7 +29,7 @@ TARGETS = [
     ("ota", "XMNCN", "nfet_01v8_lvt", 1, None, 5e-6, 120, "lvt in weak inversion keeps Vgs low under booster_p"),
     ("ota", "XMPCP", "pfet_01v8_lvt", 0.5, None, 5e-6, 80, "lvt near weak inversion, low Vsg over booster_n's floor at sf and 0 C"),
     ("ota", "XMPCN", "pfet_01v8_lvt", 0.5, None, 5e-6, 80, "lvt near weak inversion, low Vsg over booster_n's floor at sf and 0 C"),
-    *[("ota", f"XMLF{side}{unit}", "pfet_01v8", 5, 10.39, 1e-6, None, "fixed load unit, low gm for noise")
+    *[("ota", f"XMLF{side}{unit}", "pfet_01v8", 8, None, 1e-6, 5, "fixed load unit, long L for low flicker noise at the input")
       for side in ("P", "N") for unit in range(1, 5)],
     ("ota", "XMLCP", "pfet_01v8_lvt", 5, None, 1e-6, 10, "CMFB-driven load part, copy of the lvt CMFB diode"),
     ("ota", "XMLCN", "pfet_01v8_lvt", 5, None, 1e-6, 10, "CMFB-driven load part, copy of the lvt CMFB diode"),
@@ -64,15 +64,15 @@ TARGETS = [
     ("bias", "XMNH", "nfet_01v8", 8, None, 0.5e-6, 2, "twice the reference L for about 0.5 uA"),
     ("bias", "XMPF", "pfet_01v8", 1, None, 0.5e-6, 10,
      "follower, vref_p about 0.3 V below the supply for the PMOS cascodes at the high swing end"),
-    ("bias", "XMPS", "pfet_01v8", 5, None, 1e-6, 5, "load unit copy feeding the follower and the cascode replica"),
+    ("bias", "XMPS", "pfet_01v8", 8, None, 1e-6, 5, "load unit copy feeding the follower and the cascode replica"),
     ("bias", "XMRC", "pfet_01v8_lvt", 1, None, 0.5e-6, 4, "OTA cascode density at 0.5 uA"),
     ("bias", "XMRCS", "nfet_01v8", 8, None, 0.5e-6, 2, "twice the reference L for about 0.5 uA"),
     ("bias", "XMNL", "nfet_01v8", 4, None, 1e-6, 2, "1 uA mirror unit"),
-    ("bias", "XMPL", "pfet_01v8", 5, None, 1e-6, 5, "vload replica of one load unit"),
+    ("bias", "XMPL", "pfet_01v8", 8, None, 1e-6, 5, "vload replica of one load unit"),
     ("bias", "XMPLC", "pfet_01v8_lvt", 1, None, 1e-6, 8, "OTA cascode density at 1 uA"),
     ("bias", "XMNB", "nfet_01v8", 4, None, 1e-6, 2, "1 uA mirror unit"),
     ("bias", "XMPB", "pfet_01v8", 2, None, 1e-6, 8, "vb_bp diode, twin of the booster_p tail"),
-    *[("bias", instance, "pfet_01v8", 5, None, 1e-6, 5, "load unit copy, 1 uA")
+    *[("bias", instance, "pfet_01v8", 8, None, 1e-6, 5, "load unit copy, 1 uA")
       for instance in ("XMPT", "XMPN", "XMPC")],
     ("bias", "XMNT", "nfet_01v8", 4, None, 1e-6, 2, "vtail diode, unit of the OTA tail"),
     ("bias", "XMNN", "nfet_01v8", 4, None, 1e-6, 2, "vb_bn diode, twin of the booster_n tail"),

@@ -9,7 +9,7 @@ XMN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMPH pref_gate pref_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dense diode, strong inversion
 XMNH pref_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.5 uA
 XMPF vss pref_gate vref_p vref_p sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, vref_p 0.29 to 0.36 V below the supply, room for the PMOS cascodes at the high swing end
-XMPS vref_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA into the follower and the cascode replica
+XMPS vref_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA into the follower and the cascode replica
 
 * cascode gate replica below vref_p
 XMRC load_cascode load_cascode vref_p vref_p sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ OTA cascode density at 0.5 uA
@@ -17,7 +17,7 @@ XMRCS load_cascode ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58
 
 * vload: replica of one load unit and its cascode, drain held at vref_p
 XMNL vload ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA
-XMPL load_drain vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twin of one load unit
+XMPL load_drain vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twin of one load unit
 XMPLC vload load_cascode load_drain load_drain sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ OTA cascode density at 1 uA
 
 * booster_p tail bias
@@ -25,11 +25,11 @@ XMNB vb_bp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMPB vb_bp vb_bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twin of the booster_p tail
 
 * NMOS diodes, each fed from vload
-XMPT vtail vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA
+XMPT vtail vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA
 XMNT vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the OTA tail
-XMPN vb_bn vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA
+XMPN vb_bn vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA
 XMNN vb_bn vb_bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of the booster_n tail
-XMPC vb_cm vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA
+XMPC vb_cm vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA
 XMNC vb_cm vb_cm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twin of each CMFB tail
 
 * vref_n: lvt followers of the OTA inputs, so the input devices' Vds holds under an input common mode

@@ -33,15 +33,15 @@ XMPCP out_p gp_p sp_p sp_p sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.
 XMPCN out_n gp_n sp_n sp_n sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt near weak inversion, a low Vsg keeps booster_n's sense device saturated at sf and 0 C
 
 * PMOS loads, four fixed units and one CMFB-driven unit a side
-XMLFP1 sp_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA unit at the vload replica density, low gm for noise
-XMLFP2 sp_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-XMLFP3 sp_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-XMLFP4 sp_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
+XMLFP1 sp_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA unit at the vload replica density, long L for low flicker noise
+XMLFP2 sp_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
+XMLFP3 sp_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
+XMLFP4 sp_p vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
 XMLCP sp_p vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ CMFB-driven part, a copy of the lvt CMFB diode
-XMLFN1 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA unit at the vload replica density, low gm for noise
-XMLFN2 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-XMLFN3 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
-XMLFN4 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
+XMLFN1 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA unit at the vload replica density, long L for low flicker noise
+XMLFN2 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
+XMLFN3 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
+XMLFN4 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
 XMLCN sp_n vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ CMFB-driven part, a copy of the lvt CMFB diode
 
 * estimated wiring
