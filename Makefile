@@ -3,9 +3,11 @@
 CONFIG := signoff/channel.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LEAVES := ota booster_p booster_n cmfb
 BENCHES := function closed_loop ota_gain band noise supply cmrr offset loop_dm loop_cm loop_boost startup overload settle
 
-.PHONY: all venv tables sizes capacitors layout demo test pytest signoff plots crossings headroom $(BENCHES)
+.PHONY: all venv tables sizes capacitors layout layout-images demo test pytest signoff plots crossings headroom $(BENCHES)
 
 all: test
 
@@ -29,11 +31,15 @@ capacitors: $(PYTHON)
 layout: $(PYTHON)
 	$(PYTHON) layout/draw.py
 
+# pictures of the drawn leaves for the datasheet, from the GDS
+layout-images: layout
+	$(KLAYOUT_PYTHON) layout/render.py $(LEAVES)
+
 # the function bench at typical
 demo:
 	signoff sim $(CONFIG) function --corner tt | grep -E "^function tt:|^row function_tt"
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

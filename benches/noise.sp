@@ -24,7 +24,7 @@ XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 op
 let input_cm_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
 print input_cm_error_mv
-noise v(outp, outn) vinp dec 20 0.5 250 1
+noise v(outp, outn) vinp lin 500 0.5 250 1
 let noise_uvrms = 1e6 * inoise_total
 print noise_uvrms
 
@@ -37,7 +37,7 @@ foreach shift 0.03 -0.03
   op
   let start_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
   echo "noise start $shift input_cm_error_mv $&start_error_mv"
-  noise v(outp, outn) vinp dec 20 0.5 250 1
+  noise v(outp, outn) vinp lin 500 0.5 250 1
   let noise_again_uvrms = 1e6 * inoise_total
   if noise_again_uvrms < $noise_least
     set noise_least = "$&noise_again_uvrms"

@@ -140,3 +140,77 @@ CMRR bench 6 dB high
    section in plain ngspice on an ideal channel with a known differential and common-mode gain,
    which must read 80, 60 and 40 dB to 0.01 dB. On that stand-in the old bench read 86.02 dB
    for 80 dB.
+
+booster_p out of range at the mixed corners
+   The first run of ``make crossings`` put booster_p's sense device 112 mV into triode at fs,
+   1.62 V, 70 °C, 39 mV at fs, 1.62 V, 0 °C and 27 mV at ff, 1.62 V, 70 °C (headroom bench).
+   The sense device keeps Vsd = Vsg(pair) - Vgs(NMOS cascode), so its margin is a PMOS threshold
+   against an NMOS one. In this kit the fs corner is a slow NMOS with a fast PMOS (vth0 moves
+   by 27 mV each way), and heat lowers the PMOS threshold more, so the lvt pair's margin spread
+   from +250 mV at sf, 0 °C to -114 mV at fs, 70 °C. No lvt pair size closed it: W/L from 0.6/8
+   to 40/1 left fs, 70 °C between -105 and -136 mV. A standard-VT pfet_01v8 pair in weak
+   inversion with its n-well on the tail (80/0.5 µm) puts the window in the middle. Its sense
+   device keeps 100 mV or more and the booster's tail 99 mV or more at every corner and crossing.
+
+booster_n out of range at sf and 0 °C
+   booster_n's sense device keeps Vds = Vgs(pair) - Vsg(PMOS cascode), and at sf, 1.62 V,
+   0 °C it ran 38 mV into triode. Pair sizes from 8/4 to 40/0.5 µm changed little. The PMOS
+   cascode at 80/0.5 µm, near weak inversion, lowers its Vsg and leaves the sense device 82 mV or
+   more at every crossing.
+
+PMOS cascode at the high swing end
+   With the outputs at ±0.15 V the PMOS cascode of the high side was 8 mV in triode at ss, 1.62 V,
+   70 °C, where vref_p sat 0.48 V under the supply. The vref_p follower XMPF is now 10 µm wide
+   instead of 40 µm, which raises vref_p to about 0.3 V under the supply. The loads keep 118 mV
+   or more of margin and the cascode 82 mV or more.
+
+CMFB pair at sf and 0 °C
+   The pair that senses the high output went 52 mV into triode at sf, 1.62 V, 0 °C, because the
+   pfet_01v8 diodes needed 1.22 V of Vsg there and left their drains at 0.40 V. The diodes and the
+   two CMFB-driven load parts are now pfet_01v8_lvt (still 10/5 µm, 1:1), and the pairs are 4/8 µm
+   in moderate inversion, which lowers their Vgs and gives the tails room at the low output. The
+   odd-order nonlinearity of the two pairs cancels for a differential swing, so the wider pairs
+   do not shift the sensed common mode. Every CMFB device keeps 100 mV or more. The CMFB loop
+   margin moved from 83.5° to 77.9° at worst.
+
+Settle resistance at sf and 0 °C
+   Adding sf, 1.62 V, 0 °C as a corner found the settle device at 28.6 MΩ, under the 30 MΩ row.
+   An eighth mirror diode and a tenth replica copy scale the replica current down, and the settle
+   bench now gives 35.8 to 55.5 MΩ over the five corners. Start-up takes 5.2 ms at worst.
+
+CMRR from the booster_p reference
+   With the corrected cmrr bench the worst of 30 samples at tt was 63.3 dB. booster_p held the
+   input devices' drains at vref_n, a follower of vcm, while their gates followed the electrodes'
+   common mode, so their Vds moved with it. vref_n now comes from two lvt followers whose gates
+   sit on the OTA inputs, so the drains follow the inputs' common mode. The worst sample rose to
+   76.7 dB at tt and 73.4 dB at ss_cold (cmrr bench, sim).
+
+CMRR stretch attempt: a longer tail
+   To reach the 80 dB stretch row we tried the OTA tail units and the vtail diode at L = 8 µm
+   instead of 4 µm, for twice the tail's output resistance. The worst sample fell from 76.7 to
+   74.2 dB at tt and from 72.5 to 72.3 dB at ss_cold (cmrr bench, sim), so the tail does not set
+   the worst samples now. The change was not kept. The stretch row stays missed at 74.6 dB.
+
+Noise stretch attempt: longer load units
+   At tt .noise put 67 % of the output noise power in the input pair and 31 % in the eight fixed
+   load units. In strong inversion a load's flicker current noise goes as 1/L² at a fixed current
+   and width, so the load units and every copy of them in the bias are now 5/8 µm instead of
+   5/5 µm. The noise fell from 4.06 to 3.69 µVrms at tt and from 4.26 to 3.85 µVrms at worst,
+   and every binding row still holds at every corner and crossing, so the change was kept. The
+   loads keep 118 mV or more of margin.
+
+Noise bench integrated to 223 Hz
+   The noise bench swept ``dec 20 0.5 250``, whose last point is 223 Hz, so inoise_total covered
+   0.5 to 223 Hz. The known-answer test on a resistor found it (1.922 µVrms for the 2.034 µVrms of
+   1 MΩ over 249.5 Hz). The sweep is now linear, 500 points from 0.5 to 250 Hz, which ngspice
+   integrates exactly for a power-law spectrum. The channel's noise rose by 1.4 % (3.74 µVrms at
+   tt).
+
+Cold operating point against its start
+   At 0 °C the OTA inputs' operating point still moves by up to about 20 mV with any change to
+   the netlist (for example -10.0 mV in closed_loop and -21.6 mV in ota_gain on the same corner,
+   whose netlists differ by the capacitor check alone). A tighter vntol or reltol moved it further
+   (-78 and -72 mV in a scratch run of closed_loop at sf, 1.62 V, 0 °C), and abstol did not move
+   it, so it is rounding in the model and not a convergence limit. closed_loop, ota_gain, noise
+   and cmrr now solve their operating point again from starts 30 mV above and below the outputs
+   (``alterparam start_shift`` and ``reset``), and project rows hold the spread of each figure.

@@ -1,0 +1,56 @@
+"""The crossings runner's readers, on signoff sim output typed in here."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "crossings"))
+
+import run  # noqa: E402
+
+SIM = """\
+closed_loop ss_hot_low temp=0: input_cm_error_mv=-5.3068, gain_10hz_db=39.991, phase_10hz_deg=-0.034783
+closed_loop ss_hot_low temp=70: input_cm_error_mv=-0.012, gain_10hz_db=39.975, phase_10hz_deg=3.3
+row gain_10hz, met on the schematic: 39.975 dB (at least 39.7, at most 40.3) at ss_hot_low temp=70
+"""
+
+TABLE = """\
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Closed-loop gain at 10 Hz | at least 39.7, at most 40.3 | 39.975 | dB | ss_hot_low temp=70 | 39.975 | 39.991 | met on the schematic |
+| High-pass corner | at most 1 | 1.2 | Hz | ss_hot_low | 1.2 | 1.2 | missed on the schematic |
+"""
+
+
+def test_figures_of_each_run():
+    rows = run.parse_figures("closed_loop", SIM)
+    assert len(rows) == 6
+    assert rows[1] == ("ss_hot_low temp=0", "gain_10hz_db", "39.991")
+    assert rows[5] == ("ss_hot_low temp=70", "phase_10hz_deg", "3.3")
+
+
+def test_other_benches_and_row_lines_are_not_figures():
+    assert run.parse_figures("band", SIM) == []
+
+
+def test_garbled_figures_line_fails():
+    with pytest.raises(run.CrossingError):
+        run.parse_figures("closed_loop", "closed_loop tt: no figures here\n")
+
+
+def test_table_verdicts():
+    table = run.parse_table(TABLE)
+    assert table["Closed-loop gain at 10 Hz"] == (
+        "at least 39.7, at most 40.3", "39.975 dB at ss_hot_low temp=70", "met on the schematic")
+    assert table["High-pass corner"][2] == "missed on the schematic"
+    assert len(table) == 2
+
+
+def test_failed_run_is_written_down():
+    crossing = ("ss_hot_low", "ss", 1.62, 70, "high")
+    result = (crossing, "closed_loop", 1, "Error: timestep too small", [], {}, {})
+    lines = run.records(result, "signoff/channel.toml")
+    assert ["ss_hot_low", "ss", 1.62, 70, "high", "closed_loop", "", "gain_10hz_db", "no value"] == lines[0][:9]
+    assert lines[-1][8] == "run failed" and "timestep too small" in lines[-1][12]
