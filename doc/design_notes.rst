@@ -145,9 +145,10 @@ booster_p out of range at the mixed corners
    The first run of ``make crossings`` put booster_p's sense device 112 mV into triode at fs,
    1.62 V, 70 °C, 39 mV at fs, 1.62 V, 0 °C and 27 mV at ff, 1.62 V, 70 °C (headroom bench).
    The sense device keeps Vsd = Vsg(pair) - Vgs(NMOS cascode), so its margin is a PMOS threshold
-   against an NMOS one. In this kit the fs corner is a slow NMOS with a fast PMOS (vth0 moves
-   by 27 mV each way), and heat lowers the PMOS threshold more, so the lvt pair's margin spread
-   from +250 mV at sf, 0 °C to -114 mV at fs, 70 °C. No lvt pair size closed it: W/L from 0.6/8
+   against an NMOS one. In this kit the fs corner is a slow NMOS with a fast PMOS. Its vth0
+   moves by 27 mV for nfet_01v8, 37 mV for pfet_01v8 and 150 mV for pfet_01v8_lvt, against
+   15 to 19 mV at ss and ff, and heat lowers the PMOS threshold more. So the lvt pair's margin
+   spread from +250 mV at sf, 0 °C to -114 mV at fs, 70 °C. No lvt pair size closed it: W/L from 0.6/8
    to 40/1 left fs, 70 °C between -105 and -136 mV. A standard-VT pfet_01v8 pair in weak
    inversion with its n-well on the tail (80/0.5 µm) puts the window in the middle. Its sense
    device keeps 100 mV or more and the booster's tail 99 mV or more at every corner and crossing.
