@@ -16,10 +16,4 @@ XMRN vcmfb vcm tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 XMDS sensed sensed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twin of the vcmfb diode keeps both drains alike
 XMDC vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt leaves the high-side pair room at sf, 1.62 V and 0 C, 1:1 with each driven load part
 
-* estimated wiring
-CWTP tail_p vss 5f
-CWTN tail_n vss 5f
-CWS sensed vss 5f
-CWC vcmfb vss 20f
-
 .ends cmfb

@@ -61,6 +61,7 @@ TAP_WIDTH = 0.32
 RING_CLEAR = 0.4
 RING_GAP = 0.34  # n-wells of neighbouring ntap rings merge, and a ptap ring stays 0.13 clear of them
 CHANNEL_PITCH = 0.46
+DEVICE_GAP = 0.4
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -323,7 +324,54 @@ def booster_p():
     return top
 
 
-LEAVES = {"booster_p": booster_p}
+def cmfb():
+    devices = netlist("cmfb")
+    top = gdstk.Cell("cmfb")
+    tails = mos("tails", "AB", {"A": devices["XMTP"], "B": devices["XMTN"]})
+    pair_n = mos("pair_n", "ABBA", {"A": devices["XMON"], "B": devices["XMRN"]})
+    pair_p = mos("pair_p", "ABBA", {"A": devices["XMOP"], "B": devices["XMRP"]})
+    diodes = mos("diodes", "AB", {"A": devices["XMDS"], "B": devices["XMDC"]})
+    assert {"XMTP", "XMTN", "XMON", "XMRN", "XMOP", "XMRP", "XMDS", "XMDC"} == set(devices)
+
+    def width(device):
+        (x0, _), (x1, _) = device[0].bounding_box()
+        return x1 - x0
+
+    # tails, then the n pair and the p pair in one substrate ring, the diodes above in their well
+    clear = RING_CLEAR + TAP_WIDTH
+    span = max(width(pair_n), width(pair_p))
+    tails_box, tails = place(top, tails, clear + snap((span - width(tails)) / 2), clear)
+    pair_n_box, pair_n = place(top, pair_n, clear, tails_box[3] + DEVICE_GAP)
+    pair_p_box, pair_p = place(top, pair_p, clear, pair_n_box[3] + DEVICE_GAP)
+    group = (clear, clear, clear + span, pair_p_box[3])
+    substrate = ring(top, "ptap", *grow(group, RING_CLEAR))
+    diodes_box, diodes = place(top, diodes, clear + snap((span - width(diodes)) / 2),
+                               substrate[3] + RING_GAP + clear)
+    well = ring(top, "ntap", *grow(diodes_box, RING_CLEAR))
+
+    # supplies onto their rings, shared nets onto risers beside the rings
+    nets = {}
+    for tracks in (tails, pair_n, pair_p, diodes):
+        for net, rows in tracks.items():
+            nets.setdefault(net, []).extend(rows)
+    join(top, nets.pop("vss"), substrate[0] + TAP_WIDTH / 2)
+    join(top, nets.pop("vdd"), well[0] + TAP_WIDTH / 2)
+    label(top, "vss", MET1, substrate[0] + TAP_WIDTH / 2, substrate[1] + TAP_WIDTH / 2)
+    label(top, "vdd", MET1, well[0] + TAP_WIDTH / 2, well[3] - TAP_WIDTH / 2)
+    left = substrate[0] - NWELL_DIFF - CHANNEL_PITCH
+    right = substrate[2] + NWELL_DIFF + CHANNEL_PITCH
+    risers = (("sensed", left), ("tail_p", left - CHANNEL_PITCH),
+              ("vcmfb", right), ("vcm", right + CHANNEL_PITCH), ("tail_n", right + 2 * CHANNEL_PITCH))
+    for net, x in risers:
+        join(top, nets[net], x)
+    for net, tracks in (("out_p", pair_p), ("out_n", pair_n), ("vcm", pair_p), ("vbias", tails),
+                        ("vcmfb", diodes)):
+        x0, y0, x1, y1 = tracks[net][0]
+        label(top, net, MET2, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+    return top
+
+
+LEAVES = {"booster_p": booster_p, "cmfb": cmfb}
 
 
 def main(cells):

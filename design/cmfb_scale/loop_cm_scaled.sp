@@ -1,0 +1,125 @@
+* loop_cm_scaled: loop_cm with the CMFB's small-signal output current scaled by cmfb_scale
+.include ../../ip/ota.spice
+.include ../../ip/booster_p.spice
+.include ../../ip/booster_n.spice
+.include ../../ip/cmfb.spice
+.include ../../ip/bias.spice
+.include ../../ip/pseudo_res.spice
+.include ../../ip/cin_array.spice
+
+* Copy of the channel top with the CMFB output and the OTA's vcmfb port
+* brought out apart, so that the probes can sit between the two.
+.subckt channel_cm inp inn outp outn vcmfb_cmfb vcmfb_ota vcm ibias settle_n vdd vss
+
+* input and feedback capacitors
+XCINP in_p inp cin_array
+XCINN in_n inn cin_array
+XCFP in_p outn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCFN in_n outp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* pseudo-resistors
+XRFP in_p outn vsettle pseudo_res
+XRFN in_n outp vsettle pseudo_res
+
+* amplifier
+XOTA in_p in_n outp outn sn_p sn_n sp_p sp_n gn_p gn_n gp_p gp_n vload vcmfb_ota vtail vdd vss ota
+XBNP sn_p vref_n gn_p vb_bp vdd vss booster_p
+XBNN sn_n vref_n gn_n vb_bp vdd vss booster_p
+XBPP sp_p vref_p gp_p vb_bn vdd vss booster_n
+XBPN sp_n vref_p gp_n vb_bn vdd vss booster_n
+XCMFB outp outn vcm vcmfb_cmfb vb_cm vdd vss cmfb_scaled
+XBIAS ibias vcm in_p in_n settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd vss bias
+
+* estimated wiring
+CWIP in_p vss 20f
+CWIN in_n vss 20f
+
+.ends channel_cm
+
+* The CMFB with its vcm-sensing drains on a copy of vcmfb. BINJ draws their current from vcmfb,
+* its change from rest scaled by cmfb_scale. The rest is the same current behind a time constant
+* of 1e12 s, so the operating point stays that of the CMFB in ip/.
+.subckt cmfb_scaled out_p out_n vcm vcmfb vbias vdd vss
+XMTP tail_p vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTN tail_n vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMOP sensed out_p tail_p vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRP rd vcm tail_p vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMON sensed out_n tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRN rd vcm tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDS sensed sensed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDC vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+ECOPY rdp vss vcmfb vss 1
+VSENSE rdp rd 0
+BIMG imeas vss v = 1e6 * i(vsense)
+RREST imeas irest 1e12
+CREST irest vss 1
+BINJ vcmfb vss i = 1e-6 * (v(irest) + {cmfb_scale} * (v(imeas) - v(irest)))
+.ends cmfb_scaled
+
+.param vcm_level=0.9
+.param cmfb_scale=1
+VDD vdd 0 {vdd}
+* 10 mV step of the reference at 10 us for the transient
+VCM vcm 0 dc {vcm_level} pwl(0 {vcm_level} 10u {vcm_level} 10.1u {vcm_level + 0.01})
+IBIAS vdd ibias 1u
+VSETTLE settle_n 0 {vdd}
+
+* electrodes
+VINP electrode_p 0 dc {vcm_level}
+VINN electrode_n 0 dc {vcm_level}
+RSP electrode_p inp 100k
+RSN electrode_n inn 100k
+
+XDUT inp inn outp outn vcmfb_cmfb vcmfb_ota vcm ibias settle_n vdd 0 channel_cm
+XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* Tian probes
+VPROBE vcmfb_ota vcmfb_cmfb dc 0 ac 0
+IPROBE 0 vcmfb_cmfb dc 0 ac 0
+
+.nodeset v(xdut.in_p)={vcm_level} v(xdut.in_n)={vcm_level}
+
+.control
+op
+let input_cm_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
+print input_cm_error_mv
+
+* voltage injection
+alter @vprobe[acmag] = 1
+ac dec 40 1m 1g
+set voltage_run = $curplot
+let tv = -v(vcmfb_cmfb) / v(vcmfb_ota)
+
+* current injection
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 1m 1g
+let forward = -i(vprobe)
+let ti = (1 - forward) / forward
+
+* loop gain and margin
+let tv = {$voltage_run}.tv
+let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+let loop_gain_db = db(loop_gain)
+let loop_phase_deg = 180 / pi * cph(loop_gain)
+meas ac ugf_hz when loop_gain_db=0 fall=1
+meas ac phase_at_ugf_deg find loop_phase_deg at=ugf_hz
+let pm_deg = 180 + phase_at_ugf_deg
+print pm_deg
+
+* output common mode after the 10 mV step, probes idle
+alter @iprobe[acmag] = 0
+tran 20n 60u
+let output_cm = (v(outp) + v(outn)) / 2
+meas tran cm_before find output_cm at=9u
+meas tran cm_after find output_cm at=60u
+meas tran cm_peak max output_cm from=10u to=60u
+let cm_step_peak_pct = 100 * (cm_peak - cm_before) / (cm_after - cm_before)
+print cm_step_peak_pct
+let cm_step_error = abs(output_cm - cm_after)
+meas tran cm_step_settled when cm_step_error=0.5m fall=last
+let cm_step_settle_us = 1e6 * (cm_step_settled - 10.1u)
+print cm_step_settle_us
+.endc
+.end
