@@ -44,6 +44,7 @@ ENDCAP = 0.13  # poly.8
 MET1_MCON = 0.06  # m1.5
 IMPLANT_DIFF = 0.125
 NWELL_DIFF = 0.18  # difftap.8 and difftap.10
+NWELL_SPACE = 1.27  # nwell.2a, between wells on different nets
 LVTN_DIFF = 0.18
 VIAS = {  # cut layer and size, lower metal and pad, upper metal and pad
     1: (VIA1, 0.15, MET1, 0.32, MET2, 0.32),
@@ -292,18 +293,20 @@ def booster_p():
     top = gdstk.Cell("booster_p")
     mirror = mos("mirror", "AB", {"A": devices["XMD"], "B": devices["XMO"]})
     tail = mos("tail", "AAAA", {"A": devices["XMT"]})
-    pair = mos("pair", "ABBA", {"A": devices["XMREF"], "B": devices["XMSENSE"]})
+    pair = mos("pair", "ABBAABBAABBAABBA", {"A": devices["XMREF"], "B": devices["XMSENSE"]})
     assert {"XMD", "XMO", "XMT", "XMREF", "XMSENSE"} == set(devices)
 
-    # NMOS mirror and tail side by side in their own rings, the ABBA input pair above both
+    # NMOS mirror and tail side by side in their own rings, the pair above both
     clear = RING_CLEAR + TAP_WIDTH
     mirror_box, mirror = place(top, mirror, clear, clear)
     substrate = ring(top, "ptap", *grow(mirror_box, RING_CLEAR))
     tail_box, tail = place(top, tail, substrate[2] + RING_GAP + clear, clear)
     tail_well = ring(top, "ntap", *grow(tail_box, RING_CLEAR))
-    pair_box, pair = place(top, pair, clear, max(substrate[3], tail_well[3]) + RING_GAP + clear)
+
+    # the pair's well sits on its common source, so it stays a well spacing clear of the tail's
+    floor = max(substrate[3] + RING_GAP, tail_well[3] + 2 * NWELL_DIFF + NWELL_SPACE)
+    pair_box, pair = place(top, pair, clear, floor + clear)
     pair_well = ring(top, "ntap", *grow(pair_box, RING_CLEAR))
-    rect(top, MET1, tail_well[0], tail_well[3] - TAP_WIDTH, tail_well[2], pair_well[1] + TAP_WIDTH)
 
     # supplies onto their rings, shared nets onto risers beside the rings
     nets = {}
@@ -313,11 +316,15 @@ def booster_p():
     join(top, nets.pop("vss"), substrate[0] + TAP_WIDTH / 2)
     join(top, nets.pop("vdd"), tail_well[0] + TAP_WIDTH / 2)
     label(top, "vss", MET1, substrate[0] + TAP_WIDTH / 2, substrate[1] + TAP_WIDTH / 2)
-    label(top, "vdd", MET1, pair_well[0] + TAP_WIDTH / 2, pair_well[3] - TAP_WIDTH / 2)
+    label(top, "vdd", MET1, tail_well[0] + TAP_WIDTH / 2, tail_well[1] + TAP_WIDTH / 2)
     left = min(substrate[0], pair_well[0]) - NWELL_DIFF - CHANNEL_PITCH
-    right = pair_well[2] + NWELL_DIFF + CHANNEL_PITCH
+    right = max(tail_well[2], pair_well[2]) + NWELL_DIFF + CHANNEL_PITCH
     for net, x in (("mirror", left), ("out", left - CHANNEL_PITCH), ("tail", right)):
         join(top, nets[net], x)
+
+    # the pair's ring onto the tail riser, level with the pair's source track
+    x0, y0, x1, y1 = max(nets["tail"], key=lambda track: track[1])
+    rect(top, MET1, pair_well[2] - TAP_WIDTH, y0, right, y1)
     for net in ("sense", "ref", "out", "vbias"):
         x0, y0, x1, y1 = nets[net][0]
         label(top, net, MET2, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
