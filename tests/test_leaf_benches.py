@@ -35,3 +35,53 @@ def test_cmfb_gain_dead_output_fails():
 def test_cmfb_gain_missing_cell_fails():
     with pytest.raises(BenchError):
         run("cmfb_gain", [], CMFB_FIGURES)
+
+
+BOOSTER_FIGURES = ["gain_db", "out_v"]
+
+# ref and out levels of each booster in the channel at tt
+BOOSTER_LEVELS = {"booster_p": (0.550, 1.032), "booster_n": (1.456, 1.122)}
+
+
+def booster_bench(name, gain, rest_above_level=0.0, cases=None, drop=()):
+    ref_level, out_level = BOOSTER_LEVELS[name]
+    params = {"ref_level": ref_level, "out_level": out_level, "standin_gain": gain,
+              "standin_rest": out_level + rest_above_level}
+    params = {key: value for key, value in params.items() if key not in drop}
+    cases = ["booster_bias", f"{name}_ideal"] if cases is None else cases
+    return run(f"{name}_gain", cases, BOOSTER_FIGURES, params)
+
+
+def booster_known_answers(name):
+    # 0.01 dB is far inside the 6.02 dB of a factor of two
+    assert booster_bench(name, 100)["gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert booster_bench(name, 1000)["gain_db"] == pytest.approx(60.0, abs=0.01)
+
+    # a stand-in resting 1.01 V above the level settles 1.01 / (1 + 100) V above it
+    out_level = BOOSTER_LEVELS[name][1]
+    assert booster_bench(name, 100, 1.01)["out_v"] == pytest.approx(out_level + 0.01, abs=1e-6)
+    assert booster_bench(name, 100, -2.02)["out_v"] == pytest.approx(out_level - 0.02, abs=1e-6)
+
+
+def booster_failures(name):
+    # no inversion, an output 0.1 V off its level, no leaf, no ref level
+    for gain, rest, cases, drop in [(-100, 0.0, None, ()), (10, 1.1, None, ()),
+                                    (100, 0.0, ["booster_bias"], ()), (100, 0.0, None, ("ref_level",))]:
+        with pytest.raises(BenchError):
+            booster_bench(name, gain, rest, cases, drop)
+
+
+def test_booster_p_gain_known_answer():
+    booster_known_answers("booster_p")
+
+
+def test_booster_p_gain_fails_loudly():
+    booster_failures("booster_p")
+
+
+def test_booster_n_gain_known_answer():
+    booster_known_answers("booster_n")
+
+
+def test_booster_n_gain_fails_loudly():
+    booster_failures("booster_n")
