@@ -16,9 +16,4 @@ XMO out mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.
 * compensation
 XCC out vdd sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF dominant pole, the cascode gate alone leaves the loop without one
 
-* estimated wiring
-CWTAIL tail vss 5f
-CWMIR mirror vss 5f
-CWOUT out vss 10f
-
 .ends booster_n

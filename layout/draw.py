@@ -23,6 +23,7 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -46,6 +47,10 @@ IMPLANT_DIFF = 0.125
 NWELL_DIFF = 0.18  # difftap.8 and difftap.10
 NWELL_SPACE = 1.27  # nwell.2a, between wells on different nets
 LVTN_DIFF = 0.18
+METAL_AREA = {MET3: 0.24}  # m3.6
+MIM_MET3 = 0.14  # capm.3
+MIM_VIA3 = 0.14  # capm.4
+VIA3_SPACE = 0.2
 VIAS = {  # cut layer and size, lower metal and pad, upper metal and pad
     1: (VIA1, 0.15, MET1, 0.32, MET2, 0.32),
     2: (VIA2, 0.2, MET2, 0.37, MET3, 0.33),
@@ -92,6 +97,34 @@ def via(cell, level, x, y):
     rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     rect(cell, lower, x - lower_pad / 2, y - lower_pad / 2, x + lower_pad / 2, y + lower_pad / 2)
     rect(cell, upper, x - upper_pad / 2, y - upper_pad / 2, x + upper_pad / 2, y + upper_pad / 2)
+
+
+def stack(cell, x, y, levels):
+    """Vias of the given levels, one over another at (x, y)."""
+    for level in levels:
+        via(cell, level, x, y)
+
+    # a metal met only between two cuts still needs its minimum area
+    for level in levels[:-1]:
+        metal = VIAS[level][4]
+        side = snap(math.sqrt(METAL_AREA.get(metal, 0)), up=True)
+        if side > VIAS[level][5]:
+            rect(cell, metal, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def mim(cell, x, y, w, l):
+    """A cap_mim_m3_1 with its capm corner at (x, y): met4 top plate, met3 bottom plate.
+
+    Returns the capm box; the bottom plate is that box grown by MIM_MET3.
+    """
+    rect(cell, CAPM, x, y, x + w, y + l)
+    rect(cell, MET3, x - MIM_MET3, y - MIM_MET3, x + w + MIM_MET3, y + l + MIM_MET3)
+    rect(cell, MET4, x, y, x + w, y + l)
+    size = VIAS[3][1]
+    for cx in spread(x + MIM_VIA3, x + w - MIM_VIA3, size, VIA3_SPACE):
+        for cy in spread(y + MIM_VIA3, y + l - MIM_VIA3, size, VIA3_SPACE):
+            rect(cell, VIA3, cx, cy, cx + size, cy + size)
+    return x, y, x + w, y + l
 
 
 def label(cell, text, layer, x, y):
@@ -374,11 +407,64 @@ def cmfb():
     for net, tracks in (("out_p", pair_p), ("out_n", pair_n), ("vcm", pair_p), ("vbias", tails),
                         ("vcmfb", diodes)):
         x0, y0, x1, y1 = tracks[net][0]
+
+
+def booster_n():
+    devices = netlist("booster_n")
+    top = gdstk.Cell("booster_n")
+    pair = mos("pair", "ABBA", {"A": devices["XMREF"], "B": devices["XMSENSE"]})
+    tail = mos("tail", "A", {"A": devices["XMT"]})
+    mirror = mos("mirror", "AB", {"A": devices["XMD"], "B": devices["XMO"]})
+    assert {"XMT", "XMREF", "XMSENSE", "XMD", "XMO", "XCC"} == set(devices)
+
+    # the long pair along the bottom, the tail and the PMOS mirror stacked above its left end
+    clear = RING_CLEAR + TAP_WIDTH
+    pair_box, pair = place(top, pair, clear, clear)
+    pair_ring = ring(top, "ptap", *grow(pair_box, RING_CLEAR))
+    tail_box, tail = place(top, tail, clear, pair_ring[3] + RING_GAP + clear)
+    tail_ring = ring(top, "ptap", *grow(tail_box, RING_CLEAR))
+    mirror_box, mirror = place(top, mirror, clear, tail_ring[3] + RING_GAP + clear)
+    mirror_well = ring(top, "ntap", *grow(mirror_box, RING_CLEAR))
+    rect(top, MET1, tail_ring[0], pair_ring[3] - TAP_WIDTH, tail_ring[2], tail_ring[1] + TAP_WIDTH)
+
+    # compensation capacitor beside the stack: top plate on out, bottom plate on vdd
+    _, model, w, l = devices["XCC"]
+    assert model == "cap_mim_m3_1" and devices["XCC"][0] == ["out", "vdd"]
+    cap = mim(top, snap(max(tail_ring[2], mirror_well[2]) + NWELL_DIFF + 1.0), pair_ring[3] + RING_GAP + MIM_MET3, w, l)
+    middle = snap((mirror_well[1] + mirror_well[3]) / 2)
+    x = mirror_well[2] - TAP_WIDTH / 2
+    rect(top, MET3, x - VIAS[2][5] / 2, middle - VIAS[2][5] / 2, cap[0], middle + VIAS[2][5] / 2)
+    stack(top, x, middle, (1, 2))
+
+    # supplies onto their rings, shared nets onto risers left of the rings
+    nets = {}
+    for tracks in (pair, tail, mirror):
+        for net, rows in tracks.items():
+            nets.setdefault(net, []).extend(rows)
+    join(top, nets.pop("vss"), tail_ring[0] + TAP_WIDTH / 2)
+    join(top, nets.pop("vdd"), mirror_well[0] + TAP_WIDTH / 2)
+    label(top, "vss", MET1, pair_ring[0] + TAP_WIDTH / 2, pair_ring[1] + TAP_WIDTH / 2)
+    label(top, "vdd", MET1, mirror_well[0] + TAP_WIDTH / 2, mirror_well[3] - TAP_WIDTH / 2)
+    left = pair_ring[0] - NWELL_DIFF - CHANNEL_PITCH
+    risers = {"tail": left, "mirror": left - CHANNEL_PITCH, "out": left - 2 * CHANNEL_PITCH}
+    for net, x in risers.items():
+        join(top, nets[net], x)
+
+    # top plate over to the out riser on met4, down to it through a via stack
+    x = risers["out"]
+    y = snap(cap[3] - VIAS[3][5])
+    highest = max((y0 + y1) / 2 for _, y0, _, y1 in nets["out"])
+    rect(top, MET1, x - STRIP / 2, highest, x + STRIP / 2, y)
+    stack(top, x, y, (1, 2, 3))
+    rect(top, MET4, x - VIAS[3][5] / 2, y - VIAS[3][5] / 2, cap[0], y + VIAS[3][5] / 2)
+
+    for net in ("sense", "ref", "out", "vbias"):
+        x0, y0, x1, y1 = nets[net][0]
         label(top, net, MET2, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
     return top
 
 
-LEAVES = {"booster_p": booster_p, "cmfb": cmfb}
+LEAVES = {"booster_p": booster_p, "booster_n": booster_n, "cmfb": cmfb}
 
 
 def main(cells):

@@ -5,6 +5,7 @@ from collections import Counter
 from pathlib import Path
 
 import gdstk
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -32,10 +33,20 @@ def test_gates_match_netlist(name):
     # total width for each model and length
     wanted = Counter()
     for _, model, w, l in draw.netlist(name).values():
-        wanted[model, l] += w
+        if "fet" in model:
+            wanted[model, l] += w
     assert drawn.keys() == wanted.keys()
     for key, width in wanted.items():
         assert drawn[key] == pytest.approx(width)
+
+
+@pytest.mark.parametrize("name", sorted(draw.LEAVES))
+def test_capacitors_match_netlist(name):
+    top = draw.LEAVES[name]().flatten()
+    drawn = sorted(sorted(round(size, 3) for size in numpy.subtract(*polygon.bounding_box()[::-1]))
+                   for polygon in shapes(top, draw.CAPM))
+    wanted = sorted(sorted((w, l)) for _, model, w, l in draw.netlist(name).values() if model.startswith("cap_mim"))
+    assert drawn == wanted
 
 
 @pytest.mark.parametrize("name", sorted(draw.LEAVES))
