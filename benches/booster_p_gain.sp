@@ -1,4 +1,4 @@
-* booster_p_gain: DC gain from sense to out, with ref at vref_n and out at the NMOS cascode gate level
+* booster_p_gain: DC gain from sense to out, ref at vref_n, out at the NMOS cascode gate level
 .include ../ip/booster_p.spice
 
 VDD vdd 0 {vdd}
@@ -14,8 +14,8 @@ XDUT sense ref out vbias vdd 0 booster_p
 CLOAD out 0 1p
 
 * Servo: out returns to sense through 1 GH, shifted down by the channel's out-to-ref distance,
-* so the output sits at its channel level. Above a few uHz the servo is open and the 1 F
-* capacitor hands sense to the drive.
+* so that out rests at its channel level, and the 1 F capacitor hands sense to the drive. The
+* servo path loads out only below about 0.1 Hz, so the gain is read at 1 Hz.
 VSHIFT out shifted {out_level - ref_level}
 LSERVO shifted sense 1e9
 CDRIVE drive sense 1

@@ -358,6 +358,7 @@ def booster_p():
     # the pair's ring onto the tail riser, level with the pair's source track
     x0, y0, x1, y1 = max(nets["tail"], key=lambda track: track[1])
     rect(top, MET1, pair_well[2] - TAP_WIDTH, y0, right, y1)
+
     for net in ("sense", "ref", "out", "vbias"):
         x0, y0, x1, y1 = nets[net][0]
         label(top, net, MET2, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
@@ -430,7 +431,8 @@ def booster_n():
     # compensation capacitor beside the stack: top plate on out, bottom plate on vdd
     _, model, w, l = devices["XCC"]
     assert model == "cap_mim_m3_1" and devices["XCC"][0] == ["out", "vdd"]
-    cap = mim(top, snap(max(tail_ring[2], mirror_well[2]) + NWELL_DIFF + 1.0), pair_ring[3] + RING_GAP + MIM_MET3, w, l)
+    corner = snap(max(tail_ring[2], mirror_well[2]) + NWELL_DIFF + 1.0), pair_ring[3] + RING_GAP + MIM_MET3
+    cap = mim(top, *corner, w, l)
     middle = snap((mirror_well[1] + mirror_well[3]) / 2)
     x = mirror_well[2] - TAP_WIDTH / 2
     rect(top, MET3, x - VIAS[2][5] / 2, middle - VIAS[2][5] / 2, cap[0], middle + VIAS[2][5] / 2)

@@ -45,7 +45,8 @@ def test_capacitors_match_netlist(name):
     top = draw.LEAVES[name]().flatten()
     drawn = sorted(sorted(round(size, 3) for size in numpy.subtract(*polygon.bounding_box()[::-1]))
                    for polygon in shapes(top, draw.CAPM))
-    wanted = sorted(sorted((w, l)) for _, model, w, l in draw.netlist(name).values() if model.startswith("cap_mim"))
+    wanted = sorted(sorted((w, l)) for _, model, w, l in draw.netlist(name).values()
+                    if model.startswith("cap_mim"))
     assert drawn == wanted
 
 

@@ -63,10 +63,16 @@ def booster_known_answers(name):
     assert booster_bench(name, 100, -2.02)["out_v"] == pytest.approx(out_level - 0.02, abs=1e-6)
 
 
+BOOSTER_FAULTS = [
+    (-100, 0.0, None, ()),  # no inversion
+    (10, 1.1, None, ()),  # output 0.1 V off its level
+    (100, 0.0, ["booster_bias"], ()),  # no leaf
+    (100, 0.0, None, ("ref_level",)),  # no ref level
+]
+
+
 def booster_failures(name):
-    # no inversion, an output 0.1 V off its level, no leaf, no ref level
-    for gain, rest, cases, drop in [(-100, 0.0, None, ()), (10, 1.1, None, ()),
-                                    (100, 0.0, ["booster_bias"], ()), (100, 0.0, None, ("ref_level",))]:
+    for gain, rest, cases, drop in BOOSTER_FAULTS:
         with pytest.raises(BenchError):
             booster_bench(name, gain, rest, cases, drop)
 
