@@ -44,13 +44,4 @@ XMLFN3 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.
 XMLFN4 sp_n vload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit
 XMLCN sp_n vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ CMFB-driven part, a copy of the lvt CMFB diode
 
-* estimated wiring
-CWTAIL tail vss 10f
-CWSNP sn_p vss 10f
-CWSNN sn_n vss 10f
-CWSPP sp_p vss 10f
-CWSPN sp_n vss 10f
-CWOP out_p vss 15f
-CWON out_n vss 15f
-
 .ends ota

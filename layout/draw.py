@@ -69,6 +69,17 @@ RING_GAP = 0.34  # n-wells of neighbouring ntap rings merge, and a ptap ring sta
 CHANNEL_PITCH = 0.46
 DEVICE_GAP = 0.4
 
+# ota placement
+BAR_CLEAR = 0.3
+LOAD_GAP = 0.3
+NMOS_GAP = 1.55
+CASCODE_FINGERS = 8
+TAIL_COLUMN = 2.145
+SN_COLUMN = 4.145
+OUT_COLUMN = 5.0
+SP_COLUMN = 3.0
+INPUT_COLUMN = 12.435
+
 
 def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)), *layer))
@@ -295,6 +306,21 @@ def ring(cell, kind, x0, y0, x1, y1):
     return outer
 
 
+def crossbar(cell, kind, outer, y):
+    """Tap strip across a ring (its outer box) with its lower edge at y, merged with both sides."""
+    t = TAP_WIDTH
+    x0, x1 = outer[0], outer[2]
+    for layer in (TAP, LI1, MET1):
+        rect(cell, layer, x0, y, x1, y + t)
+    implant = NSDM if kind == "ntap" else PSDM
+    rect(cell, implant, x0 - RING_GAP / 2, y - RING_GAP / 2, x1 + RING_GAP / 2, y + t + RING_GAP / 2)
+
+    # cuts clear of the sides, which hold their own
+    middle = y + t / 2 - CONTACT / 2
+    cuts(cell, LICON, x0 + t + RING_CLEAR, middle, x1 - t - RING_CLEAR, middle + CONTACT, LICON_SPACE)
+    cuts(cell, MCON, x0 + t + RING_CLEAR, middle, x1 - t - RING_CLEAR, middle + CONTACT, MCON_SPACE)
+
+
 def join(cell, tracks, x):
     """Tie met2 tracks to a met1 riser at x, each track running out to it."""
     heights = []
@@ -319,6 +345,116 @@ def place(top, device, x, y):
     moved = {net: [(a0 + dx, b0 + dy, a1 + dx, b1 + dy) for a0, b0, a1, b1 in rows]
              for net, rows in tracks.items()}
     return (x, y, bx1 + dx, by1 + dy), moved
+
+
+def put(top, device, x, y, mirror=""):
+    """Puts the device's own origin at (x, y), mirrored in x, y or both; returns its box and moved tracks."""
+    cell, tracks = device
+    sx = -1 if "x" in mirror else 1
+    sy = -1 if "y" in mirror else 1
+    reference = gdstk.Reference(cell, (x, y), rotation=math.pi if sx < 0 else 0, x_reflection=sx != sy)
+    top.add(reference)
+    (bx0, by0), (bx1, by1) = reference.bounding_box()
+    moved = {}
+    for net, rows in tracks.items():
+        moved[net] = []
+        for a0, b0, a1, b1 in rows:
+            xs = sorted((round(x + sx * a0, 3), round(x + sx * a1, 3)))
+            ys = sorted((round(y + sy * b0, 3), round(y + sy * b1, 3)))
+            moved[net].append((xs[0], ys[0], xs[1], ys[1]))
+    return (round(bx0, 3), round(by0, 3), round(bx1, 3), round(by1, 3)), moved
+
+
+def lift(cell, tracks, x, width=None):
+    """Tie met2 tracks to a met3 column at x through via2, running each track out to x first."""
+    _, _, _, lower_pad, _, upper_pad = VIAS[2]
+    width = width or upper_pad
+    heights = []
+    for x0, y0, x1, y1 in tracks:
+        if x - lower_pad / 2 < x0 or x + lower_pad / 2 > x1:
+            rect(cell, MET2, min(x0, x - lower_pad / 2), y0, max(x1, x + lower_pad / 2), y1)
+        via(cell, 2, x, (y0 + y1) / 2)
+        heights.append((y0 + y1) / 2)
+    column = (x - width / 2, min(heights) - upper_pad / 2, x + width / 2, max(heights) + upper_pad / 2)
+    rect(cell, MET3, *column)
+    return column
+
+
+def dummy(name, model, w, l, head=1):
+    """One finger on a diffusion of its own, with its gate and both sides shorted on li1.
+
+    The gate is contacted above the strip for head=1 and below it for head=-1. Returns the cell
+    and no tracks, and the outer li1 columns under "ties" for the level above to run to a tap.
+    The name must hold "dummy", which tells the layout tests to leave the finger out.
+    """
+    assert "dummy" in name, name
+    cell = gdstk.Cell(name)
+    nmos = model.startswith("nfet")
+    column = 2 * GATE_LICON + CONTACT
+    length = 2 * column + l
+    rect(cell, DIFF, 0, 0, length, w)
+    margin = IMPLANT_DIFF
+    rect(cell, NSDM if nmos else PSDM, -margin, -margin, length + margin, w + margin)
+    if not nmos:
+        rect(cell, NWELL, -NWELL_DIFF, -NWELL_DIFF, length + NWELL_DIFF, w + NWELL_DIFF)
+    if model.endswith("lvt"):
+        rect(cell, LVTN, -LVTN_DIFF, -LVTN_DIFF, length + LVTN_DIFF, w + LVTN_DIFF)
+
+    # gate head
+    licon = w + POLY_CONTACT_DIFF if head > 0 else -POLY_CONTACT_DIFF - CONTACT
+    top = licon + CONTACT + POLY_LICON_END if head > 0 else w + ENDCAP
+    bottom = -ENDCAP if head > 0 else licon - POLY_LICON_END
+    rect(cell, POLY, column, bottom, column + l, top)
+    widen = snap(max(0, CONTACT + 2 * POLY_LICON - l) / 2, up=True)
+    x0, x1 = column - widen, column + l + widen
+    rect(cell, POLY, x0, licon - POLY_LICON_END, x1, licon + CONTACT + POLY_LICON_END)
+    span = spread(x0 + POLY_LICON, x1 - POLY_LICON, CONTACT, LICON_SPACE)
+    for x in span:
+        rect(cell, LICON, x, licon, x + CONTACT, licon + CONTACT)
+    rect(cell, NPC, span[0] - NPC_LICON, licon - NPC_LICON, span[-1] + CONTACT + NPC_LICON,
+         licon + CONTACT + NPC_LICON)
+
+    # both columns up or down to the head on li1
+    ties = []
+    for x in (column / 2, length - column / 2):
+        x0 = x - CONTACT / 2
+        cuts(cell, LICON, x0, LI_LICON, x0 + CONTACT, w - LI_LICON, LICON_SPACE)
+        rect(cell, LI1, x0, min(0, licon), x0 + CONTACT, max(w, licon + CONTACT))
+        ties.append((x0, 0, x0 + CONTACT, w))
+    rect(cell, LI1, ties[0][0], licon, ties[1][2], licon + CONTACT)
+    return cell, {"ties": ties}
+
+
+def flanked(name, device, members, space=0.27):
+    """A mos() strip with a dummy finger of its own size at each end, on diffusions of their own.
+
+    The dummies' outer li1 columns are returned under "ties"; the level above runs them to a tap
+    of the net that the dummies belong to.
+    """
+    strip, tracks = device
+    (model, w, l), = {member[1:] for member in members.values()}
+    diffusion = [polygon for polygon in strip.polygons if (polygon.layer, polygon.datatype) == DIFF]
+    (_, _), (length, _) = diffusion[0].bounding_box()
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(strip))
+
+    # the strip's gate strips leave above at the left end and below at the right end
+    left, left_tracks = dummy(f"{name}_dummy_left", model, w, l, head=-1)
+    right, right_tracks = dummy(f"{name}_dummy_right", model, w, l, head=1)
+    (_, _), (dummy_length, _) = [polygon for polygon in left.polygons
+                                 if (polygon.layer, polygon.datatype) == DIFF][0].bounding_box()
+    x_left = -space - dummy_length
+    x_right = length + space
+    cell.add(gdstk.Reference(left, (x_left, 0)), gdstk.Reference(right, (x_right, 0)))
+    ties = [left_tracks["ties"][0], right_tracks["ties"][1]]
+    ties = [(ties[0][0] + x_left, ties[0][1], ties[0][2] + x_left, ties[0][3]),
+            (ties[1][0] + x_right, ties[1][1], ties[1][2] + x_right, ties[1][3])]
+
+    # one implant over the gaps, which are narrower than the implant spacing
+    margin = IMPLANT_DIFF
+    implant = NSDM if model.startswith("nfet") else PSDM
+    rect(cell, implant, x_left - margin, -margin, x_right + dummy_length + margin, w + margin)
+    return cell, {**tracks, "ties": ties}
 
 
 def booster_p():
@@ -408,6 +544,8 @@ def cmfb():
     for net, tracks in (("out_p", pair_p), ("out_n", pair_n), ("vcm", pair_p), ("vbias", tails),
                         ("vcmfb", diodes)):
         x0, y0, x1, y1 = tracks[net][0]
+        label(top, net, MET2, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+    return top
 
 
 def booster_n():
@@ -466,7 +604,141 @@ def booster_n():
     return top
 
 
-LEAVES = {"booster_p": booster_p, "booster_n": booster_n, "cmfb": cmfb}
+def ota():
+    devices = netlist("ota")
+    top = gdstk.Cell("ota")
+
+    def units(prefix, count):
+        return [devices[f"{prefix}{i}"] for i in range(1, count + 1)]
+
+    def lettered(*members):
+        return {chr(ord("a") + i): member for i, member in enumerate(members)}
+
+    def length(device):
+        """Length of a mos() strip's diffusion, which starts at its origin."""
+        diffusion = [p for p in device[0].polygons if (p.layer, p.datatype) == DIFF]
+        return diffusion[0].bounding_box()[1][0]
+
+    def reach(device, mirror=""):
+        """How far the (mirrored) cell reaches below and above its origin."""
+        (_, y0), (_, y1) = device[0].bounding_box()
+        return (-y0, y1) if "y" not in mirror else (y1, -y0)
+
+    def union(*boxes):
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def bridge(lower, upper):
+        rect(top, MET1, max(lower[0], upper[0]), lower[3] - TAP_WIDTH, min(lower[2], upper[2]),
+             upper[1] + TAP_WIDTH)
+
+    def tie(ring_box, rows):
+        for x0, y0, x1, y1 in rows:
+            middle = (y0 + y1) / 2
+            left = x0 < (ring_box[0] + ring_box[2]) / 2
+            side = ring_box[0] + TAP_WIDTH / 2 if left else ring_box[2] - TAP_WIDTH / 2
+            rect(top, LI1, min(x0, side), middle - TAP_WIDTH / 2, max(x1, side), middle + TAP_WIDTH / 2)
+
+    clear = RING_CLEAR + TAP_WIDTH
+    well_step = NWELL_SPACE + 2 * NWELL_DIFF
+
+    # tail ten units in a row
+    tail = mos("tail", "abcdefghij", lettered(*units("XMT", 10)))
+    tail_box, tail = put(top, tail, -length(tail) / 2, 0)
+    tail_ring = ring(top, "ptap", *grow(tail_box, RING_CLEAR))
+
+    # input pair ABBA over BAAB, each finger its own instance, dummies at the row ends; the upper
+    # row is turned about both axes, so the drains of both rows face each other and each input
+    # crosses one row
+    low_members = lettered(devices["XMIN1"], devices["XMIP1"], devices["XMIP2"], devices["XMIN2"])
+    high_members = lettered(devices["XMIP3"], devices["XMIN3"], devices["XMIN4"], devices["XMIP4"])
+    low = mos("pair_low_strip", "abcd", low_members)
+    high = mos("pair_high_strip", "abcd", high_members)
+    half = length(low) / 2
+    low, high = flanked("pair_low", low, low_members), flanked("pair_high", high, high_members)
+    y = tail_ring[3] + RING_GAP + clear + reach(low)[0]
+    low_box, low = put(top, low, -half, y)
+    y = low_box[3] + 2 * BAR_CLEAR + TAP_WIDTH + reach(high, "xy")[0]
+    high_box, high = put(top, high, half, y, "xy")
+    pair_ring = ring(top, "ptap", *grow(union(low_box, high_box), RING_CLEAR))
+
+    # a substrate strip between the rows keeps every finger within the 15 um of LU.2
+    crossbar(top, "ptap", pair_ring, low_box[3] + BAR_CLEAR)
+    tie(pair_ring, low.pop("ties") + high.pop("ties"))
+    bridge(tail_ring, pair_ring)
+
+    # NMOS cascodes mirrored about the centre line
+    cascode_np = mos("cascode_np", "A" * CASCODE_FINGERS, {"A": devices["XMNCP"]})
+    cascode_nn = mos("cascode_nn", "A" * CASCODE_FINGERS, {"A": devices["XMNCN"]})
+    y = pair_ring[3] + RING_GAP + clear + reach(cascode_np)[0]
+    np_box, cascode_np = put(top, cascode_np, -NMOS_GAP / 2 - length(cascode_np), y)
+    nn_box, cascode_nn = put(top, cascode_nn, NMOS_GAP / 2 + length(cascode_nn), y, "x")
+    nmos_ring = ring(top, "ptap", *grow(union(np_box, nn_box), RING_CLEAR))
+    bridge(pair_ring, nmos_ring)
+
+    # PMOS cascodes mirrored likewise and turned over, sources up, each in a well of its own
+    cascode_pp = mos("cascode_pp", "A" * CASCODE_FINGERS, {"A": devices["XMPCP"]})
+    cascode_pn = mos("cascode_pn", "A" * CASCODE_FINGERS, {"A": devices["XMPCN"]})
+    y = nmos_ring[3] + RING_GAP + clear + reach(cascode_pp, "y")[0]
+    (_, _), (overhang, _) = cascode_pp[0].bounding_box()
+    middle = NWELL_SPACE / 2 + NWELL_DIFF + clear + overhang - length(cascode_pp)
+    pp_box, cascode_pp = put(top, cascode_pp, -middle - length(cascode_pp), y, "y")
+    pn_box, cascode_pn = put(top, cascode_pn, middle + length(cascode_pn), y, "xy")
+    well_p = ring(top, "ntap", *grow(pp_box, RING_CLEAR))
+    well_n = ring(top, "ntap", *grow(pn_box, RING_CLEAR))
+    assert well_n[0] - well_p[2] >= well_step - 1e-6
+
+    # fixed loads ABBAABBA with dummies, the CMFB-driven parts side by side above them,
+    # all turned over so that the drains face the cascodes
+    load_members = lettered(*[devices[name] for name in (
+        "XMLFP1", "XMLFN1", "XMLFN2", "XMLFP2", "XMLFP3", "XMLFN3", "XMLFN4", "XMLFP4")])
+    loads = mos("loads_strip", "abcdefgh", load_members)
+    half = length(loads) / 2
+    loads = flanked("loads", loads, load_members)
+    driven = mos("driven", "AB", {"A": devices["XMLCP"], "B": devices["XMLCN"]})
+    y = max(well_p[3], well_n[3]) + well_step + clear + reach(loads, "y")[0]
+    loads_box, loads = put(top, loads, -half, y, "y")
+    y = loads_box[3] + LOAD_GAP + reach(driven, "y")[0]
+    driven_box, driven = put(top, driven, -length(driven) / 2, y, "y")
+    load_well = ring(top, "ntap", *grow(union(loads_box, driven_box), RING_CLEAR))
+    tie(load_well, loads.pop("ties"))
+    assert len(devices) == 10 + 8 + 2 + 2 + 8 + 2
+
+    # supplies and wells
+    join(top, tail["vss"], tail_ring[0] + TAP_WIDTH / 2)
+    join(top, loads["vdd"] + driven["vdd"], load_well[0] + TAP_WIDTH / 2)
+    join(top, cascode_pp["sp_p"], well_p[0] + TAP_WIDTH / 2)
+    join(top, cascode_pn["sp_n"], well_n[2] - TAP_WIDTH / 2)
+
+    # met3 columns, each side's a mirror of the other's
+    columns = {}
+    for net, x, rows in (
+            ("tail", -TAIL_COLUMN, tail["tail"] + low["tail"] + high["tail"]),
+            ("tail", TAIL_COLUMN, tail["tail"] + low["tail"] + high["tail"]),
+            ("in_n", -INPUT_COLUMN, low["in_n"] + high["in_n"]),
+            ("in_p", INPUT_COLUMN, low["in_p"] + high["in_p"]),
+            ("sn_p", -SN_COLUMN, low["sn_p"] + high["sn_p"] + cascode_np["sn_p"]),
+            ("sn_n", SN_COLUMN, low["sn_n"] + high["sn_n"] + cascode_nn["sn_n"]),
+            ("out_p", -OUT_COLUMN, cascode_np["out_p"] + cascode_pp["out_p"]),
+            ("out_n", OUT_COLUMN, cascode_nn["out_n"] + cascode_pn["out_n"]),
+            ("sp_p", -SP_COLUMN, cascode_pp["sp_p"] + loads["sp_p"] + driven["sp_p"]),
+            ("sp_n", SP_COLUMN, cascode_pn["sp_n"] + loads["sp_n"] + driven["sp_n"])):
+        columns[net] = lift(top, rows, x)
+
+    # ports
+    for net, (x0, y0, x1, y1) in columns.items():
+        if net != "tail":
+            label(top, net, MET3, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+    for net, tracks in (("gn_p", cascode_np), ("gn_n", cascode_nn), ("gp_p", cascode_pp),
+                        ("gp_n", cascode_pn), ("vload", loads), ("vcmfb", driven), ("vtail", tail)):
+        x0, y0, x1, y1 = tracks[net][0]
+        label(top, net, MET2, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+    label(top, "vss", MET1, tail_ring[0] + TAP_WIDTH / 2, tail_ring[1] + TAP_WIDTH / 2)
+    label(top, "vdd", MET1, load_well[0] + TAP_WIDTH / 2, load_well[3] - TAP_WIDTH / 2)
+    return top
+
+
+LEAVES = {"ota": ota, "booster_p": booster_p, "booster_n": booster_n, "cmfb": cmfb}
 
 
 def main(cells):

@@ -18,9 +18,21 @@ def shapes(cell, layer):
     return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
 
 
+def without_dummies(cell):
+    """A copy of the hierarchy without the shorted dummy fingers, which LVS drops too."""
+    copy = gdstk.Cell(cell.name)
+    copy.add(*cell.polygons)
+    for reference in cell.references:
+        if "dummy" not in reference.cell.name:
+            copy.add(gdstk.Reference(without_dummies(reference.cell), reference.origin,
+                                     reference.rotation, reference.magnification,
+                                     reference.x_reflection))
+    return copy
+
+
 @pytest.mark.parametrize("name", sorted(draw.LEAVES))
 def test_gates_match_netlist(name):
-    top = draw.LEAVES[name]().flatten()
+    top = without_dummies(draw.LEAVES[name]()).flatten()
     nwell, lvtn = shapes(top, draw.NWELL), shapes(top, draw.LVTN)
     drawn = Counter()
     for gate in gdstk.boolean(shapes(top, draw.POLY), shapes(top, draw.DIFF), "and"):
