@@ -91,3 +91,37 @@ def test_booster_n_gain_known_answer():
 
 def test_booster_n_gain_fails_loudly():
     booster_failures("booster_n")
+
+
+OTA_OFFSET_FIGURES = ["offset_mv", "output_cm_v"]
+
+
+def ota_offset(offset_mv, gain=1e5, common_mode=2.1, cases=("ota_offset_ota",)):
+    params = {"standin_offset_mv": offset_mv, "standin_gain": gain, "standin_cm": common_mode}
+    return run("ota_offset", list(cases), OTA_OFFSET_FIGURES, params)
+
+
+@pytest.mark.parametrize("offset_mv, gain, expected", [
+    (1.5, 1e5, 1.5),
+    (-0.7, 1e5, -0.7),
+    # unity feedback leaves A / (1 + A) of the offset, which tells the feedback's sign apart
+    (1.1, 10, 1.0),
+])
+def test_ota_offset_known_answer(offset_mv, gain, expected):
+    assert ota_offset(offset_mv, gain)["offset_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_ota_offset_servo_holds_common_mode():
+    assert ota_offset(0.5)["output_cm_v"] == pytest.approx(0.9, abs=1e-4)
+    assert ota_offset(0.5, common_mode=2.5)["output_cm_v"] == pytest.approx(0.9, abs=1e-4)
+
+
+def test_ota_offset_lost_common_mode_fails():
+    # the servo cannot pull an output common mode of at least 3.2 V down to 0.9 V
+    with pytest.raises(BenchError):
+        ota_offset(0.5, common_mode=5)
+
+
+def test_ota_offset_missing_ota_fails():
+    with pytest.raises(BenchError):
+        ota_offset(0.5, cases=())
