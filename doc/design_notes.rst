@@ -215,3 +215,44 @@ Cold operating point against its start
    it, so it is rounding in the model and not a convergence limit. closed_loop, ota_gain, noise
    and cmrr now solve their operating point again from starts 30 mV above and below the outputs
    (``alterparam start_shift`` and ``reset``), and project rows hold the spread of each figure.
+
+Layout
+------
+
+Failures met while drawing the four leaves in layout/draw.py, with signoff's DRC (Magic and
+KLayout), LVS and extraction on each leaf's own configuration.
+
+Estimated wire capacitors in LVS
+   The first LVS of booster_p stopped on "the schematic holds ideal elements", the CW* wire
+   estimates in ip/booster_p.spice. Each drawn leaf's netlist has lost them, because its
+   extracted netlist now carries the wiring.
+
+Implants of neighbouring tap rings
+   KLayout flagged nsdm.1 where two ntap rings 0.34 µm apart each carried their implant 0.125 µm
+   past the tap, leaving 0.09 µm between them. A ring's implant now reaches half the gap, so the
+   implants of neighbouring rings touch.
+
+booster_p after its pair changed
+   With the pair moved to pfet_01v8 with its bulk on the tail, the first drawing failed LVS (the
+   pair's well was on vdd) and, once split, nwell.2a. The pair now sits in an n-well of its own on
+   the tail, 1.27 µm from the tail device's well on vdd, as sixteen fingers ABBAABBA twice.
+
+Substrate taps too far in the input pair
+   Magic's LU.2 (n-diffusion within 15 µm of a p-tap) failed in the OTA's two-row input pair,
+   whose 16 µm fingers left the middle of the upper row 16.6 µm from the ring. A substrate tap
+   strip now runs between the two rows.
+
+Dummies in the layout test
+   tests/test_layout.py counted the input pair's and the loads' dummy fingers as gate width
+   (192 against 128 µm for the input pair). Every terminal of a dummy is on one net, and signoff's
+   LVS drops such a device, so the test now leaves cells named as dummies out of the count.
+
+Metal 3 area in a via stack
+   booster_n's out stack left a 0.38 µm met3 pad between via2 and via3, 0.144 µm² against the
+   0.24 µm² of m3.6. The stack function now grows such a pad to the minimum area.
+
+Fingers against one device
+   The drawn leaves model a little differently from their one-device schematics, because BSIM4
+   bins and scales by finger width. The CMFB's gain is 2.5 % lower drawn (its pairs are 2 µm
+   fingers), and the boosters' gains 0.3 to 0.55 dB higher. In both cases a schematic split into
+   the drawn fingers gives the extracted figure to 0.01 %, so the wiring is not the cause.
