@@ -347,6 +347,19 @@ def place(top, device, x, y):
     return (x, y, bx1 + dx, by1 + dy), moved
 
 
+def merged(*devices):
+    """The tracks of several placed devices, net to rectangles."""
+    nets = {}
+    for tracks in devices:
+        for net, rows in tracks.items():
+            nets.setdefault(net, []).extend(rows)
+    return nets
+
+
+def label_track(top, net, track, layer=MET2):
+    x0, y0, x1, y1 = track
+    label(top, net, layer, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+
 def put(top, device, x, y, mirror=""):
     """Puts the device's own origin at (x, y), mirrored in x, y or both; returns its box and moved tracks."""
     cell, tracks = device
@@ -478,10 +491,7 @@ def booster_p():
     pair_well = ring(top, "ntap", *grow(pair_box, RING_CLEAR))
 
     # supplies onto their rings, shared nets onto risers beside the rings
-    nets = {}
-    for tracks in (mirror, tail, pair):
-        for net, rows in tracks.items():
-            nets.setdefault(net, []).extend(rows)
+    nets = merged(mirror, tail, pair)
     join(top, nets.pop("vss"), substrate[0] + TAP_WIDTH / 2)
     join(top, nets.pop("vdd"), tail_well[0] + TAP_WIDTH / 2)
     label(top, "vss", MET1, substrate[0] + TAP_WIDTH / 2, substrate[1] + TAP_WIDTH / 2)
@@ -496,8 +506,7 @@ def booster_p():
     rect(top, MET1, pair_well[2] - TAP_WIDTH, y0, right, y1)
 
     for net in ("sense", "ref", "out", "vbias"):
-        x0, y0, x1, y1 = nets[net][0]
-        label(top, net, MET2, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+        label_track(top, net, nets[net][0])
     return top
 
 
@@ -527,10 +536,7 @@ def cmfb():
     well = ring(top, "ntap", *grow(diodes_box, RING_CLEAR))
 
     # supplies onto their rings, shared nets onto risers beside the rings
-    nets = {}
-    for tracks in (tails, pair_n, pair_p, diodes):
-        for net, rows in tracks.items():
-            nets.setdefault(net, []).extend(rows)
+    nets = merged(tails, pair_n, pair_p, diodes)
     join(top, nets.pop("vss"), substrate[0] + TAP_WIDTH / 2)
     join(top, nets.pop("vdd"), well[0] + TAP_WIDTH / 2)
     label(top, "vss", MET1, substrate[0] + TAP_WIDTH / 2, substrate[1] + TAP_WIDTH / 2)
@@ -543,8 +549,7 @@ def cmfb():
         join(top, nets[net], x)
     for net, tracks in (("out_p", pair_p), ("out_n", pair_n), ("vcm", pair_p), ("vbias", tails),
                         ("vcmfb", diodes)):
-        x0, y0, x1, y1 = tracks[net][0]
-        label(top, net, MET2, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+        label_track(top, net, tracks[net][0])
     return top
 
 
@@ -577,10 +582,7 @@ def booster_n():
     stack(top, x, middle, (1, 2))
 
     # supplies onto their rings, shared nets onto risers left of the rings
-    nets = {}
-    for tracks in (pair, tail, mirror):
-        for net, rows in tracks.items():
-            nets.setdefault(net, []).extend(rows)
+    nets = merged(pair, tail, mirror)
     join(top, nets.pop("vss"), tail_ring[0] + TAP_WIDTH / 2)
     join(top, nets.pop("vdd"), mirror_well[0] + TAP_WIDTH / 2)
     label(top, "vss", MET1, pair_ring[0] + TAP_WIDTH / 2, pair_ring[1] + TAP_WIDTH / 2)
@@ -599,8 +601,7 @@ def booster_n():
     rect(top, MET4, x - VIAS[3][5] / 2, y - VIAS[3][5] / 2, cap[0], y + VIAS[3][5] / 2)
 
     for net in ("sense", "ref", "out", "vbias"):
-        x0, y0, x1, y1 = nets[net][0]
-        label(top, net, MET2, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+        label_track(top, net, nets[net][0])
     return top
 
 
@@ -726,13 +727,12 @@ def ota():
         columns[net] = lift(top, rows, x)
 
     # ports
-    for net, (x0, y0, x1, y1) in columns.items():
+    for net, column in columns.items():
         if net != "tail":
-            label(top, net, MET3, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+            label_track(top, net, column, MET3)
     for net, tracks in (("gn_p", cascode_np), ("gn_n", cascode_nn), ("gp_p", cascode_pp),
                         ("gp_n", cascode_pn), ("vload", loads), ("vcmfb", driven), ("vtail", tail)):
-        x0, y0, x1, y1 = tracks[net][0]
-        label(top, net, MET2, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+        label_track(top, net, tracks[net][0])
     label(top, "vss", MET1, tail_ring[0] + TAP_WIDTH / 2, tail_ring[1] + TAP_WIDTH / 2)
     label(top, "vdd", MET1, load_well[0] + TAP_WIDTH / 2, load_well[3] - TAP_WIDTH / 2)
     return top
