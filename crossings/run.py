@@ -148,11 +148,13 @@ def records(result, base):
     head = [name, process, vdd, temp, passives or "typical", bench]
     out = []
     rows = rows_of(base, bench)
-    judged = {figure: (row, about) for row, about, figure in rows}
+    judged = {}
+    for row, about, figure in rows:
+        judged.setdefault(figure, []).append((row, about))
     for where, figure, value in figures:
-        row, about = judged.get(figure, ("", ""))
-        verdict = table.get(about, ("", "", "")) if row else ("", "", "")
-        out.append(head + [where, figure, value, row, *verdict])
+        for row, about in judged.get(figure, [("", "")]):
+            verdict = table.get(about, ("", "", "")) if row else ("", "", "")
+            out.append(head + [where, figure, value, row, *verdict])
     printed = {figure for _, figure, _ in figures}
     for row, about, figure in rows:
         if figure not in printed:

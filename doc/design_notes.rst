@@ -7,7 +7,7 @@ carry. Figures are from ``signoff sim`` of the named bench on the schematic.
 booster_p pair on pfet_01v8
    The first booster_p used a pfet_01v8 pair. Its weak-inversion Vsg of about 0.8 V (1 V at
    0 °C) put the booster's tail above what a 1.62 V supply leaves over the sense node, so the
-   tail device went into triode. The pair is now pfet_01v8_lvt with its well on VDD, whose body
+   tail device went into triode. The pair became pfet_01v8_lvt with its well on VDD, whose body
    effect gives a Vsg between the two headroom bounds.
 
 Mirror ratios through devices of different sizes
@@ -53,7 +53,8 @@ booster_p sense device in triode
    voltage, and the booster's sense device ran 40 mV into triode (headroom bench). The OTA gain was
    98 dB at tt instead of 110 dB. The cascode is now nfet_01v8_lvt with W = 120 µm, and the
    booster_p pair is the longest lvt bin (W = 2.5 µm, L = 8 µm), which raises its Vsg. The least
-   margin of that device is now 25 mV at ff_hot.
+   margin of that device was then 25 mV at ff_hot (see booster_p out of range at the mixed
+   corners, below).
 
 Input devices at 0.21 V
    vref_n, an lvt follower of vcm with 0.25 µA, left the input devices 0.21 V of Vds, where the
@@ -64,10 +65,10 @@ Input devices at 0.21 V
 CMFB at 1.62 V and 0 °C
    With the outputs at ±0.15 V at ss_cold, the pfet_01v8 diodes of the CMFB (W = 5 µm, L = 5 µm,
    1 µA) needed a Vsg of 1.24 V, and the pair that senses the high output went 55 mV into
-   triode. The output common mode then rose 39 mV. The diodes and the CMFB-driven load parts are
-   now W = 10 µm, the tails W = 8 µm for a lower saturation voltage, and the pairs W = 1 µm,
-   L = 8 µm for a linear range near the swing. The least margin is now 6 mV at ss_cold and the
-   common-mode shift at the swing ends is 8 mV.
+   triode. The output common mode then rose 39 mV. The diodes and the CMFB-driven load parts
+   became W = 10 µm, the tails W = 8 µm for a lower saturation voltage, and the pairs W = 1 µm,
+   L = 8 µm for a linear range near the swing. The least margin was then 6 mV at ss_cold and the
+   common-mode shift at the swing ends 8 mV (see CMFB pair at sf and 0 °C, below).
 
 booster_n loops unstable
    loop_boost gave -31° of phase margin on both booster_n loops at tt, and a kick in a transient
@@ -97,7 +98,7 @@ Settle sink switched on its gate
 Settle replica at six diodes
    With six diodes in the settle mirror the settle device showed 28 to 32 MΩ, under the 30 MΩ
    floor at tt and ff_hot (a scratch run of one pseudo-resistor on the bias, outside CI). A
-   seventh diode lowers the current per replica copy to about 0.9 nA. The settle bench now gives
+   seventh diode lowered the current per replica copy to about 0.9 nA. The settle bench then gave
    34.0 MΩ at tt, 37.2 MΩ at ss_cold and 32.8 MΩ at ff_hot, and a project row holds it within
    30 to 100 MΩ.
 
@@ -156,14 +157,15 @@ booster_p out of range at the mixed corners
 booster_n out of range at sf and 0 °C
    booster_n's sense device keeps Vds = Vgs(pair) - Vsg(PMOS cascode), and at sf, 1.62 V,
    0 °C it ran 38 mV into triode. Pair sizes from 8/4 to 40/0.5 µm changed little. The PMOS
-   cascode at 80/0.5 µm, near weak inversion, lowers its Vsg and leaves the sense device 82 mV or
-   more at every crossing.
+   cascode at 80/0.5 µm, near weak inversion, lowers its Vsg and leaves the sense device 85 mV or
+   more at every corner and crossing.
 
 PMOS cascode at the high swing end
    With the outputs at ±0.15 V the PMOS cascode of the high side was 8 mV in triode at ss, 1.62 V,
    70 °C, where vref_p sat 0.48 V under the supply. The vref_p follower XMPF is now 10 µm wide
-   instead of 40 µm, which raises vref_p to about 0.3 V under the supply. The loads keep 118 mV
-   or more of margin and the cascode 82 mV or more.
+   instead of 40 µm, which raises vref_p to about 0.3 V under the supply. The cascode now keeps
+   79.8 mV or more at every crossing (ss, 1.62 V, 70 °C, after the loads grew to L = 8 µm) and the
+   loads 118 mV or more.
 
 CMFB pair at sf and 0 °C
    The pair that senses the high output went 52 mV into triode at sf, 1.62 V, 0 °C, because the

@@ -3,9 +3,13 @@ Design review
 
 The plan of the channel was reviewed twice before and during the first cut. Each finding below
 has a failing case, its severity, the fix that the design carries (or the reason for none) and the
-bench or run that covers it. Results are from the schematic. The run that gave each result is
-named in the last column: "CI" is ``signoff run signoff/channel.toml`` (the figures are in
-``build/signoff/channel/report.json`` after a run) and "sim" is ``signoff sim`` of one bench.
+bench or run that covers it. The run that gave each present result is named in the last column.
+"CI" is ``signoff run`` of the named configuration in signoff/ (signoff/channel.toml where none is
+named), whose figures are in build/signoff/NAME/spec/values.csv after a run. In signoff/channel.toml
+the four drawn leaves (ota, booster_p, booster_n, cmfb) are simulated from their extracted layout,
+and the bias, pseudo-resistors and capacitors from their schematic netlists. "sim" is ``signoff sim``
+of one bench and "crossings" is ``make crossings`` (doc/crossings.csv). The five CI corners are tt,
+ss_cold, ff_hot and the crossings sf_cold_low (sf, 1.62 V, 0 °C) and fs_hot_low (fs, 1.62 V, 70 °C).
 
 First review
 ------------
@@ -26,8 +30,9 @@ First review
      - Every stack device and the settle device sit in a well tied to their own source, so no
        junction on an OTA input is reverse-biased. gmin is 1e-18 in the configuration.
      - Every operating-point bench prints input_cm_error_mv, held to ±20 mV by a project row
-       (input_cm_*). CI: met at every corner, worst -19.9 mV in a cmrr mismatch sample at
-       ss_cold. At 0 °C this error is set by numerical rounding, see the design notes.
+       (input_cm_*). CI: met at every corner but one mismatch sample of cmrr at ss_cold, which
+       reads -22.1 mV (listed in signoff/pending). At 0 °C this error is set by numerical rounding
+       (LR-5 and the design notes).
    * - DR-2
      - A zero-biased junction across a 0.2 pF feedback capacitor puts f_HP above 1 Hz at ff_hot,
        and at ss_cold f_HP falls below the start of the sweep.
@@ -35,43 +40,53 @@ First review
      - Cf is one 17 x 17 µm unit (0.6 pF). The stack has two devices in separate wells. The band
        sweep starts at 1 nHz and its measure voids the run when there is no crossing.
      - band at every corner, and again with gmin ten times lower (project row gmin_shift, under
-       10 %). CI: f_HP 0.757 Hz at ff_hot and 0.2 mHz at ss_cold. The gmin shift is 0.01 % at
-       ff_hot and 1.6 % at tt but 30.6 % at ss_cold, where the two operating points differ by
-       16 mV through rounding (listed in signoff/pending).
+       10 %). CI: f_HP 0.757 Hz at ff_hot and 0.19 mHz at ss_cold. The gmin shift is 0.37 % at
+       tt, under 0.01 % hot, and 6.3 % and 8.3 % at the cold corners, where the two operating
+       points differ by a few mV through rounding. It has read up to 30.6 % there with other
+       netlists, so it is met today but not by a wide margin (LR-5).
    * - DR-3
      - With noise-sized loads on vcmfb and the mirror diode on the wrong drains, the CMFB loop has
        14 to 42° of margin or is positive.
      - blocks pm_cmfb
      - Each load is split into a fixed part on vload and a CMFB-driven part. The vcmfb diode sits
        on the vcm-sensing drains (see SR-2).
-     - loop_cm at every corner with the loads at their noise size. CI: 83.5° at worst
-       (ff_hot). loop_cm also steps vcm by 10 mV in a transient, and the project row
-       cmfb_step_peak holds the output common mode's peak within 120 % of its final step.
-       CI: no overshoot at any corner (peak 100 %). sim: settled within 0.5 mV in 1.7 µs at tt.
+     - loop_cm at every corner with the loads at their noise size. CI: 78.0° at worst
+       (ff_hot), crossing over at 411 to 478 kHz. loop_cm also steps vcm by 10 mV in a
+       transient, and the project row cmfb_step_peak holds the output common mode's peak within
+       120 % of its final step. CI: no overshoot at any corner (peak 100 %), settled within
+       0.5 mV in 0.77 to 0.98 µs. The drawn cmfb's own configuration (signoff/cmfb.toml) holds
+       its common-mode gain at 0.37 to 1.6 V/V with a positive sign (CI: 0.72 to 0.79 V/V).
    * - DR-4
      - The PMOS load at gm/ID 6 with vref_p = VDD - 0.25 V loses 10 to 20 dB of gain, and
        booster_n's diode side has no Vds.
      - blocks ota_dc_gain
-     - Loads at gm/ID near 10 with vref_p = VDD - 0.35 V to 0.42 V over corners.
+     - Loads of 5/8 µm at 1 µA each, with vref_p about 0.3 V under the supply (raised from
+       0.36 to 0.48 V for the PMOS cascodes at the high swing end).
      - headroom prints Vds - Vdsat of every stack, booster and CMFB device at rest and with the
        outputs at ±0.15 V (project rows saturation_rest and saturation_swing), and ota_gain.
-       CI: least margin 27.4 mV at rest (ff_hot) and 6.3 mV at the swing ends (ss_cold). OTA
-       gain 105.0 dB at worst (ff_hot, 70 °C).
+       CI of signoff/headroom.toml (schematic, LR-1): least margin 96.7 mV at rest and 85.3 mV at
+       the swing ends, both at sf_cold_low. crossings: 79.8 mV or more at every crossing (the high
+       side's PMOS cascode at ss_hot_low). OTA gain
+       106.5 dB at worst (sf_cold_low, 0 °C).
    * - DR-5
      - At ss_cold the lvt cascode with its well on VDD leaves booster_n's output device 0.03 V.
      - blocks ota_dc_gain at ss_cold
-     - The lvt PMOS cascode well is on its source. booster_n pair at gm/ID near 10.
-     - The DR-4 printout at ss_cold, and ota_gain at ss_cold. CI: booster_n sense devices keep
-       46 mV or more at ss_cold. OTA gain 109.1 dB at ss_cold, 70 °C.
+     - The lvt PMOS cascode well is on its source. The cascode is 80/0.5 µm near weak
+       inversion, which also keeps booster_n's sense device saturated at sf and 0 °C.
+     - The DR-4 printout at every corner, and ota_gain. CI and crossings: booster_n's sense
+       devices keep 85 mV or more everywhere. OTA gain 110.5 dB or more at ss_cold.
    * - DR-6
      - Input devices at Vds 0.15 V: booster offset changes gds between the sides and CMRR falls
        to about 38 dB. A 50 mV interferer pushes the pair into triode at ss_cold.
      - blocks cmrr_50hz
-     - vref_n is lifted so that the input devices keep about 0.27 V. Booster pairs have 20 µm²
-       or more. The function bench carries a 50 mV interferer.
-     - cmrr with 30 samples at every corner. sim: worst sample 63.3 dB (tt). The function bench
-       at ss_cold with interferers of 0 and 150 mV peak (project row function_interferer).
-       CI: 39.991 dB and 39.994 dB.
+     - vref_n comes from lvt followers of the two OTA inputs, so the input devices' drains follow
+       the inputs' common mode and keep about 0.27 V of Vds. Booster pairs have 20 µm² or more.
+       The function bench carries a 50 mV interferer.
+     - cmrr with 30 samples at tt, ss_cold and ff_hot. CI: worst sample 74.8 dB (ss_cold),
+       77.3 dB at tt. (Before the bench's drive was corrected, sim printed 69.3 dB for what was
+       63.3 dB.) The function bench at ss_cold with interferers of 0 and 150 mV peak (project row
+       function_interferer). CI: 39.991 dB and 39.990 dB. crossings: at the hot crossings the
+       150 mV interferer gives 38.6 to 39.1 dB (listed in signoff/pending), 50 mV holds.
    * - DR-7
      - A strong settle switch is below threshold at ss_cold, or moves the feedback pole below
        the crossover.
@@ -79,7 +94,7 @@ First review
      - A settle device in each pseudo-resistor with its gate on vsettle, a replica bias that gives
        it 30 to 100 MΩ while settle_n is low.
      - startup at every corner, loop_dm with settle_n low (pm_settle_deg), overload. CI:
-       start-up 4.33 ms at worst, 111.9° with settle on, overload recovery 3.78 ms at worst.
+       start-up 5.21 ms at worst, 113.5° with settle on, overload recovery 4.95 ms at worst.
    * - DR-8
      - A failed operating point silently becomes a transient one, and the AC figures are taken at
        a state that is not DC.
@@ -87,10 +102,10 @@ First review
      - The DR-1 rows. We saw it happen at 0 °C (input_cm_error_mv of -303 mV) before the
        operating-point options were set, see the design notes.
      - The planted fault no_op_stepping turns gmin and source stepping off. CI: input_cm_error_mv
-       reads -159 to +161 mV in 7 of 9 closed_loop runs, but the transient operating point stops
-       at 27 °C at ss_cold and ff_hot, which signoff does not count as a catch. Listed. The
-       planted fault dropped_op_options drops the options that make the 0 °C operating point
-       converge; input_cm_error_mv then reads -307 to -727 mV at 0 °C.
+       reads -102 to +183 mV in the closed_loop runs that finish, but in 5 of 15 the transient
+       operating point stops or runs past the bench's three minutes, which signoff does not count
+       as a catch. Listed. The planted fault dropped_op_options drops the options that make the
+       0 °C operating point converge, and is caught by input_cm_closed_loop.
    * - DR-9
      - .noise leaves out the junction noise of the pseudo-resistors, about 1 µVrms at ff_hot.
      - loses margin
@@ -118,10 +133,10 @@ Second review
      - The settle device is sized from its saturated current for about 30 MΩ.
      - startup prints input_cm_error_mv after release, held to ±20 mV at every corner by the
        project row input_cm_startup. The overload bench steps the electrodes' common mode by
-       -300 mV, which leaves the inputs below the outputs. CI: 0.03 to 0.06 mV after release,
-       recovery from the step in 3.2 to 3.8 ms. The settle bench measures one pseudo-resistor on
-       the bias (project rows settle_resistance, 30 to 100 MΩ, and settle_current_low, at least
-       the 0.47 nA that recovers 150 mV on 62 pF in 20 ms). CI: 32.8 to 37.2 MΩ, and 1.43 nA at
+       -300 mV, which leaves the inputs below the outputs. CI: -0.26 to 0.04 mV after release,
+       recovery in 3.6 to 4.9 ms. The settle bench measures one pseudo-resistor on the bias
+       (project rows settle_resistance, 30 to 100 MΩ, and settle_current_low, at least the
+       0.47 nA that recovers 150 mV on 62 pF in 20 ms). CI: 35.8 to 55.5 MΩ, and 1.13 nA at
        worst with the input 150 mV under the output.
    * - SR-2
      - With the CMFB diode on the output-sensing drains, vcmfb is a high-impedance node and the
@@ -129,4 +144,59 @@ Second review
      - blocks pm_cmfb
      - The vcmfb diode is on the drains that sense vcm and a twin diode on the output-sensing
        drains. The loop stays negative.
-     - loop_cm at every corner. CI: 84.3° at 266 kHz at tt, 83.5° at worst.
+     - loop_cm at every corner. CI: 80.3° at 478 kHz at tt, 78.0° at worst.
+
+Review of the corners, layout, model and faults
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, present result
+   * - LR-1
+     - Once the leaves are extracted, a bench that reads device parameters by instance name meets
+       renamed devices and its run is voided. Only headroom does this.
+     - blocks the saturation rows
+     - headroom runs in signoff/headroom.toml, of kind models with the same five corners and no
+       layout keys, so it simulates the schematic.
+     - CI of signoff/headroom.toml: SIGNOFF PASS, saturation_rest 96.7 mV and saturation_swing
+       85.3 mV at worst, at every corner with the leaves drawn.
+   * - LR-2
+     - $SIGNOFF_NETLIST holds only the listed leaves, so a model that reads Cin and Cf there finds
+       only booster_n's capacitor.
+     - blocks model_gain
+     - The model bench is to measure Cin and Cf by an AC run of the top's capacitors.
+     - Not built yet (the model). closed_loop already measures one Cin array and one Cf unit
+       by AC current in every run (cin_cf_ratio_error_pct, 0 at every corner). Listed.
+   * - LR-3
+     - A circuit fault patched into a drawn leaf's netlist changes nothing simulated and only
+       breaks LVS.
+     - faults check fails
+     - Circuit faults go into the schematic parts. The slip inside a drawn leaf patches
+       layout/draw.py, with build = "make layout".
+     - CI of signoff/ota.toml: the fault pcas_well_on_vdd (tests/faults/pcas_well_on_vdd.patch)
+       is caught by lvs. The circuit faults come with the model and are listed.
+   * - LR-4
+     - A common-centroid placement slip that keeps the wiring passes LVS, and the kit's mismatch
+       has no position term, so no row moves.
+     - faults check fails
+     - The layout fault is a wiring slip that LVS refuses: XMPCP's n-well strapped to the loads'
+       ring on vdd instead of its source.
+     - CI of signoff/ota.toml: LVS reports the pfet_01v8_lvt body on vdd instead of sp_p, and the
+       faults group passes.
+   * - LR-5
+     - The cold inputs' operating point rests on rounding, and no simple element can lift it
+       without breaking f_HP at ff_hot.
+     - cold operating point stays on rounding
+     - No such element. closed_loop, ota_gain, noise and cmrr solve their operating point again
+       from starts 30 mV above and below the outputs, and project rows hold the spread:
+       gain_start (0.01 dB), ota_gain_start (1 dB), noise_start (1 %), cmrr_start (2 dB, every
+       mismatch sample).
+     - CI: 0 dB, 0.002 dB, 0.002 % and 1.94 dB at worst. The 1.94 dB is in a sample at ss_cold
+       whose CMRR is 111.8 dB; the worst sample (74.8 dB) moves by 0.29 dB. input_cm_cmrr misses by 2.1 mV in one
+       sample at ss_cold (listed).

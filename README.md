@@ -23,39 +23,53 @@ after power-up or an overload.
 
 ## Results
 
-Figures at typical and the worst over the corners tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C) and
-ff_hot (1.98 V, 70 °C), from `signoff run signoff/channel.toml` (the CI run, whose values are in
-build/signoff/channel/spec/values.csv) on the schematic netlists under ip/, with junction areas
-and estimated wire capacitance. No layout is drawn yet, so no figure is from
-an extracted netlist.
+Every figure below is from the CI run, `signoff run` on each configuration in signoff/ (the values
+of signoff/channel.toml are in build/signoff/channel/spec/values.csv after a run). In
+signoff/channel.toml the four drawn leaves (ota, booster_p, booster_n, cmfb) are simulated from
+their extracted layout, and the bias, the pseudo-resistors and the capacitors from their schematic
+netlists under ip/, with junction areas and estimated wire capacitance. The CI corners are tt
+(1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C), ff_hot (ff, 1.98 V, 70 °C) and two crossings of the
+ranges kept as corners, sf_cold_low (sf, 1.62 V, 0 °C) and fs_hot_low (fs, 1.62 V, 70 °C). The
+last column is the worst over the ten crossings of `make crossings` (doc/crossings.csv, the same
+netlists), which CI does not run. No figure here is from the model, which is not built yet.
 
-| Row | Specification | tt (schematic) | Worst corner (schematic) |
-|---|---|---|---|
-| Closed-loop gain at 10 Hz | 40 dB ±0.3 dB | 39.990 dB at 27 °C | 39.962 dB, ff_hot 70 °C |
-| Transient gain at 10 Hz, typical | 40 dB ±0.3 dB | 39.990 dB | |
-| Transient gain at 10 Hz, every corner | 40 dB ±0.3 dB | 39.990 dB | 39.882 dB, ff_hot |
-| OTA DC gain | ≥ 85 dB | 112.0 dB at 27 °C | 105.0 dB, ff_hot 70 °C |
-| Input noise, 0.5 to 250 Hz (.noise) | ≤ 8 µVrms (stretch 4) | 4.20 µVrms | 4.41 µVrms, ff_hot |
-| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 63.3 dB | 63.3 dB, tt |
-| Input offset, mean ± 3σ of 30 samples | ±3 mV | -1.15 to 1.20 mV | 1.21 mV, ff_hot |
-| High-pass corner | ≤ 1 Hz | 6.4 mHz | 0.757 Hz, ff_hot |
-| Low-pass corner | ≥ 250 Hz | 18.1 kHz | 16.3 kHz, ss_cold |
-| Supply current | ≤ 40 µA at tt | 23.3 µA | |
-| Signal loop phase margin | ≥ 60° | 113.9° | 112.3°, ss_cold |
-| CMFB loop phase margin | ≥ 45° | 84.3° | 83.5°, ff_hot |
-| Booster loops, NMOS cascodes | ≥ 45° | 76.3° | 75.6°, ss_cold |
-| Booster loops, PMOS cascodes | ≥ 45° | 79.8° | 78.4°, ff_hot |
-| Start-up, power-on to settled outputs | ≤ 50 ms | 3.77 ms | 4.33 ms, ss_cold |
-| Model against transistors | ±0.1 dB | not built yet | |
+| Row | Specification | tt | Worst CI corner | Worst crossing |
+|---|---|---|---|---|
+| Closed-loop gain at 10 Hz | 40 dB ±0.3 dB | 39.991 dB | 39.965 dB, ff_hot 70 °C | 39.965 dB, ff 1.62 V 70 °C |
+| Transient gain at 10 Hz, typical | 40 dB ±0.3 dB | 39.991 dB | | |
+| Transient gain at 10 Hz, every corner | 40 dB ±0.3 dB | 39.991 dB | 39.887 dB, ff_hot | 39.887 dB, ff 1.62 V 70 °C |
+| OTA DC gain | ≥ 85 dB | 111.7 dB | 106.5 dB, sf_cold_low | 106.5 dB, sf 1.62 V 0 °C |
+| Input noise, 0.5 to 250 Hz (.noise) | ≤ 8 µVrms (stretch 4) | 3.74 µVrms | 3.86 µVrms, ff_hot | 3.87 µVrms, ff 1.62 V 70 °C |
+| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 77.3 dB | 74.8 dB, ss_cold | not run |
+| Input offset, mean ± 3σ of 30 samples | ±3 mV | -0.95 to 1.24 mV | 1.25 mV, ss_cold | not run |
+| High-pass corner | ≤ 1 Hz | 6.4 mHz | 0.757 Hz, ff_hot | 0.757 Hz, ff 1.62 V 70 °C |
+| Low-pass corner | ≥ 250 Hz | 17.9 kHz | 16.2 kHz, ss_cold | 15.4 kHz, ss 1.62 V 70 °C |
+| Supply current | ≤ 40 µA at tt | 24.6 µA | | |
+| Signal loop phase margin | ≥ 60° | 115.7° | 113.9°, sf_cold_low | 113.4°, ss 1.98 V 0 °C |
+| CMFB loop phase margin | ≥ 45° | 80.3° | 78.0°, ff_hot | 77.9°, ff 1.62 V 70 °C |
+| Booster loops, NMOS cascodes | ≥ 45° | 71.8° | 71.0°, fs_hot_low | 71.0°, fs 1.62 V 0 °C |
+| Booster loops, PMOS cascodes | ≥ 45° | 80.6° | 79.4°, ff_hot | 78.9°, ff 1.62 V 0 °C |
+| Start-up, power-on to settled outputs | ≤ 50 ms | 4.39 ms | 5.21 ms, ss_cold | 6.03 ms, ss 1.62 V 70 °C |
+| Model against transistors | ±0.1 dB | not built yet | | |
 
 The project's own rows hold the OTA's input common mode within ±20 mV of its output common mode
-at every operating point (worst -19.9 mV, a cmrr sample at ss_cold), keep every stack, booster
-and CMFB device saturated at rest and with the outputs at ±0.15 V (least margin 6.3 mV, ss_cold),
-keep the settle resistance within 30 to 100 MΩ (32.8 to 37.2 MΩ), check the transient gain at
-ss_cold with 0 and 150 mV interferers (39.991 and 39.994 dB) and the CMFB's response to a 10 mV
-step (no overshoot), and ask that ten times less gmin move the high-pass corner by under 10 %,
-which is missed at ss_cold (see signoff/pending). The stretch rows are missed: noise 4.41 µVrms against 4 and CMRR
-63.3 dB against 80.
+at every operating point, keep every stack, booster and CMFB device saturated at rest and with
+the outputs at ±0.15 V (least margin 85.3 mV at sf_cold_low, and 79.8 mV at the crossing ss,
+1.62 V, 70 °C; schematic, signoff/headroom.toml), keep the settle resistance within 30 to 100 MΩ
+(35.8 to 55.5 MΩ), check the transient gain at ss_cold with 0 and 150 mV interferers (39.991 and
+39.990 dB), the CMFB's response to a 10 mV step (no overshoot), the gain of every mismatch sample
+(39.962 to 39.995 dB), and ask that ten times less gmin move the high-pass corner by under 10 %
+(8.3 % at worst, sf_cold_low). At 0 °C the OTA inputs' operating point rests on rounding, so
+closed_loop, ota_gain, noise and cmrr solve it again from starts 30 mV above and below the
+outputs, and rows hold the spread of each figure (CMRR moves by 1.94 dB at worst, in a sample at
+111.8 dB; the others by 0.002 dB or 0.002 % or less). One cmrr sample at ss_cold misses the
+±20 mV input common-mode row at -22.1 mV, which signoff/pending lists with the other open items.
+The noise stretch row is met and the CMRR stretch row is missed (74.8 dB against 80).
+
+Each drawn leaf also has a configuration of its own (signoff/ota.toml, booster_p.toml,
+booster_n.toml, cmfb.toml), which requires zero errors in Magic's and KLayout's DRC, an LVS
+match and one row on the leaf alone, simulated on its extracted netlist. All four end in
+SIGNOFF PASS. The planted layout fault (a PMOS cascode's n-well on vdd) is caught by LVS.
 
 ## Ports
 
@@ -70,29 +84,35 @@ which is missed at ss_cold (see signoff/pending). The stretch rows are missed: n
 
 ## Using it
 
-The sign-off tool `signoff` is needed, with ngspice and the SKY130 kit under `$PDK_ROOT`. Only a
-run whose last line reads SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, and
-signoff/pending lists every item that is still open with its reason.
+The sign-off tool `signoff` is needed, with ngspice, Magic, netgen, KLayout and the SKY130 kit
+under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. Today the run of
+signoff/channel.toml ends in SIGNOFF OPEN, and signoff/pending lists every item that is still
+open with its reason.
 
 ```
-make demo     # function bench at typical: prints the transient gain at 10 Hz
-make test     # pytest, then signoff run signoff/channel.toml
+make demo      # function bench at typical: prints the transient gain at 10 Hz
+make test      # pytest, the layout, then signoff run on every configuration in signoff/
 ```
 
 `make test` makes a Python virtual environment under build/ with the packages of
-requirements.txt (numpy and pytest; scipy is not needed yet). `make tables` reruns the gm/ID
-sweeps, `make sizes` prints every device's size with its reason and rewrites design/sizes.csv,
-`make <bench>` runs one bench at every corner (for example `make loop_boost`), and `make plots`
-redraws the datasheet's plots (it adds matplotlib to the environment).
-.ci/run installs what is missing and runs `make test` with an empty HOME.
+requirements.txt (numpy, pytest and gdstk; scipy is not needed yet). `make layout` draws the four
+leaves into build/gds/, and `make layout-images` renders them to doc/ with KLayout's Python
+(`$PYTHON_EXE`). `make tables` reruns the gm/ID sweeps, `make sizes` prints every device's size
+with its reason and rewrites design/sizes.csv, `make <bench>` runs one bench at every corner (for
+example `make loop_boost`; `make headroom` runs signoff/headroom.toml), `make crossings` runs each
+block's shortest bench at the crossings of the ranges into doc/crossings.csv (about an hour on
+eight cores, not in CI), and `make plots` redraws the datasheet's plots (it adds matplotlib to the
+environment). .ci/run installs what is missing and runs `make test` with an empty HOME.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | One hand-written subcircuit per block, the channel top, and the generated input capacitor array |
-| benches/ | ngspice decks, one per bench |
-| design/ | gm/ID sweeps and tables, the sizing script and its output |
-| signoff/ | Configuration, locked limits and the pending list |
-| doc/ | Datasheet, design review and design notes |
-| tests/ | pytest tests and the planted faults |
+| benches/ | ngspice decks, one per bench, the leaves' own benches among them |
+| layout/ | The gdstk script that draws the four leaves, and the script that renders them |
+| design/ | gm/ID sweeps and tables, the sizing script and its output, the CMFB loop-scaling bench |
+| crossings/ | The runner behind `make crossings` |
+| signoff/ | Configurations (channel, headroom and one per drawn leaf), locked limits and the pending list |
+| doc/ | Datasheet, design review, design notes, crossings table and plots |
+| tests/ | pytest tests, their stand-in cases and the planted faults |
