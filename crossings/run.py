@@ -113,29 +113,27 @@ def run_one(crossing, bench, base):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (WORK / f"{name}-{bench}.log").write_text(" ".join(command) + "\n" + log)
-    spec = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec"
-    values = {}
-    if (spec / "values.csv").is_file():
-        for row in csv.DictReader(io.StringIO((spec / "values.csv").read_text())):
-            values.setdefault(row["row"], []).append(row)
-    table = parse_table((spec / "table.md").read_text()) if (spec / "table.md").is_file() else {}
-    return crossing, bench, done.returncode, log, parse_figures(bench, done.stdout), values, table
+    table = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / "table.md"
+    verdicts = parse_table(table.read_text()) if table.is_file() else {}
+    return crossing, bench, done.returncode, log, parse_figures(bench, done.stdout), verdicts
+
+
+def chain(base):
+    """A configuration and every file it includes, parsed, includes first."""
+    data = tomllib.loads((ROOT / base).read_text())
+    listed = data.get("include", [])
+    return [part for extra in ([listed] if isinstance(listed, str) else listed) for part in chain(extra)] + [data]
 
 
 def corners_of(base):
     """Names of the corners that a configuration and its includes already hold."""
-    data = tomllib.loads((ROOT / base).read_text())
-    listed = data.get("include", [])
-    found = {name for extra in ([listed] if isinstance(listed, str) else listed) for name in corners_of(extra)}
-    return found | {corner["name"] for corner in data.get("corner", [])}
+    return {corner["name"] for data in chain(base) for corner in data.get("corner", [])}
 
 
 def rows_of(base, bench):
     """(name, about, figure) of every row of a configuration and its includes that reads BENCH.x."""
-    data = tomllib.loads((ROOT / base).read_text())
-    listed = data.get("include", [])
-    found = [row for extra in ([listed] if isinstance(listed, str) else listed) for row in rows_of(extra, bench)]
-    for spec in data.get("spec", []):
+    found = []
+    for spec in (spec for data in chain(base) for spec in data.get("spec", [])):
         name, figure = spec["figure"].split(".", 1)
         if name == bench:
             found.append((spec["name"], spec.get("about", spec["name"]), figure))
@@ -143,7 +141,7 @@ def rows_of(base, bench):
 
 
 def records(result, base):
-    crossing, bench, returncode, log, figures, values, table = result
+    crossing, bench, returncode, log, figures, table = result
     name, process, vdd, temp, passives = crossing
     head = [name, process, vdd, temp, passives or "typical", bench]
     out = []

@@ -50,7 +50,7 @@ def test_table_verdicts():
 
 def test_failed_run_is_written_down():
     crossing = ("ss_hot_low", "ss", 1.62, 70, "high")
-    result = (crossing, "closed_loop", 1, "Error: timestep too small", [], {}, {})
+    result = (crossing, "closed_loop", 1, "Error: timestep too small", [], {})
     lines = run.records(result, "signoff/channel.toml")
     assert ["ss_hot_low", "ss", 1.62, 70, "high", "closed_loop", "", "gain_10hz_db", "no value"] == lines[0][:9]
     assert lines[-1][8] == "run failed" and "timestep too small" in lines[-1][12]
@@ -63,7 +63,7 @@ def test_figure_read_by_two_rows_gets_both_verdicts(tmp_path, monkeypatch):
                       '[[spec]]\nname = "gain_hot"\nabout = "High-pass corner"\nfigure = "closed_loop.gain_10hz_db"\n')
     monkeypatch.setattr(run, "ROOT", tmp_path)
     crossing = ("ss_hot_low", "ss", 1.62, 70, "high")
-    result = (crossing, "closed_loop", 0, SIM, run.parse_figures("closed_loop", SIM), {}, run.parse_table(TABLE))
+    result = (crossing, "closed_loop", 0, SIM, run.parse_figures("closed_loop", SIM), run.parse_table(TABLE))
     lines = [line for line in run.records(result, "two.toml") if line[7] == "gain_10hz_db"]
     assert [(line[6], line[9], line[12]) for line in lines] == [
         ("ss_hot_low temp=0", "gain_10hz", "met on the schematic"),
