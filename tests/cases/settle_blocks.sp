@@ -1,0 +1,12 @@
+* Ideal bias and pseudo-resistor for the settle bench: with settle_n low, vsettle is standin_on
+* and the pseudo-resistor conducts like a junction, standin_settle_mohm at zero bias with a
+* slope voltage of standin_slope_v, so its current saturates with the input below the output
+
+.subckt bias ibias vcm in_p in_n settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd vss
+RIB ibias vss 1meg
+BSETTLE vsettle vss v = {standin_on} * (v(settle_n) < v(vdd) / 2 ? 1 : 0)
+.ends
+
+.subckt pseudo_res a b vsettle
+BRES a b i = v(vsettle) * {standin_slope_v / (standin_settle_mohm * 1e6)} * (exp(v(a, b) / {standin_slope_v}) - 1)
+.ends
