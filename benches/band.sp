@@ -22,7 +22,10 @@ XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 op
 let input_cm_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
 print input_cm_error_mv
-ac dec 10 1n 10meg
+
+* meas reads a crossing linearly in frequency between points, which at 10 points a decade put
+* a corner up to 1.3 % high and the gmin shift up to 1.4 points off, so the sweep has 100
+ac dec 100 1n 10meg
 let gain_db = db(v(outp) - v(outn))
 meas ac midband_db find gain_db at=10
 let corner_db = midband_db - 3
@@ -37,7 +40,7 @@ option gmin=1e-19
 op
 let input_cm_error_low_gmin_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
 print input_cm_error_low_gmin_mv
-ac dec 10 1n 10meg
+ac dec 100 1n 10meg
 let gain_low_gmin_db = db(v(outp) - v(outn))
 meas ac f_hp_low_gmin_hz when gain_low_gmin_db=$corner_level rise=1
 let gmin_shift_pct = 100 * abs(f_hp_low_gmin_hz - $f_hp_first) / $f_hp_first
