@@ -30,8 +30,15 @@ op
 let input_cm_error_mv = 1000 * ((v(in_p) + v(in_n)) / 2 - (v(out_p) + v(out_n)) / 2)
 print input_cm_error_mv
 let offset_mv = 1000 * (v(in_p) - v(in_n))
-print offset_mv
 let output_cm_mv = 1000 * ((v(out_p) + v(out_n)) / 2 - v(vcm))
+
+* The CMFB holds the outputs within tens of mV of vcm. Outputs lost to a rail tie the inputs
+* together and read as no offset, so beyond 100 mV the bench gives no figure.
+if abs(output_cm_mv) > 100
+  echo "error: the outputs sit $&output_cm_mv mV from vcm"
+  quit 1
+end
+print offset_mv
 print output_cm_mv
 .endc
 .end
