@@ -191,7 +191,7 @@ def test_settle_known_answer(mohm, slope_v):
     assert found["settle_low_na"] == pytest.approx(saturation_na * (1 - math.exp(-0.15 / slope_v)), rel=1e-4)
 
 
-def test_settle_released_fails():
+def test_settle_undriven_gate_fails():
     with pytest.raises(BenchError):
         settle(50, 0.05, on=0)
 
