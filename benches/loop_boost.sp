@@ -73,6 +73,8 @@ print input_cm_error_mv
 
 * Each vector below is named after its loop. A failed measure then cannot
 * pick up a value left behind by an earlier loop.
+* A loop of the wrong sign starts near +180 degrees and would read as a margin
+* above 180, so it prints none.
 foreach loop ncas_p ncas_n pcas_p pcas_n
   alter @vprobe_{$loop}[acmag] = 1
   ac dec 40 1m 1g
@@ -93,7 +95,12 @@ foreach loop ncas_p ncas_n pcas_p pcas_n
   meas ac ugf_{$loop}_hz when loop_gain_{$loop}_db=0 fall=1
   meas ac phase_at_ugf_{$loop}_deg find loop_phase_{$loop}_deg at=ugf_{$loop}_hz
   let pm_{$loop}_deg = 180 + phase_at_ugf_{$loop}_deg
-  print pm_{$loop}_deg
+  let margin = pm_{$loop}_deg
+  if margin < 180
+    print pm_{$loop}_deg
+  else
+    echo $loop loop gain has the wrong sign
+  end
 end
 .endc
 .end
