@@ -93,12 +93,19 @@ tran 20n 60u
 let output_cm = (v(outp) + v(outn)) / 2
 meas tran cm_before find output_cm at=9u
 meas tran cm_after find output_cm at=60u
-meas tran cm_peak max output_cm from=10u to=60u
-let cm_step_peak_pct = 100 * (cm_peak - cm_before) / (cm_after - cm_before)
-print cm_step_peak_pct
-let cm_step_error = abs(output_cm - cm_after)
-meas tran cm_step_settled when cm_step_error=0.5m fall=last
-let cm_step_settle_us = 1e6 * (cm_step_settled - 10.1u)
-print cm_step_settle_us
+
+* Both figures are taken against the value at 60 us. A common mode that has not taken the
+* 10 mV step to within the 0.5 mV band by then is still moving, so it prints neither.
+if abs(cm_after - cm_before - 10m) < 0.5m
+  meas tran cm_peak max output_cm from=10u to=60u
+  let cm_step_peak_pct = 100 * (cm_peak - cm_before) / (cm_after - cm_before)
+  print cm_step_peak_pct
+  let cm_step_error = abs(output_cm - cm_after)
+  meas tran cm_step_settled when cm_step_error=0.5m fall=last
+  let cm_step_settle_us = 1e6 * (cm_step_settled - 10.1u)
+  print cm_step_settle_us
+else
+  echo output common mode did not take the step
+end
 .endc
 .end
