@@ -85,7 +85,13 @@ let loop_phase_deg = 180 / pi * cph(loop_gain)
 meas ac ugf_hz when loop_gain_db=0 fall=1
 meas ac phase_at_ugf_deg find loop_phase_deg at=ugf_hz
 let pm_deg = 180 + phase_at_ugf_deg
-print pm_deg
+* A loop of the wrong sign starts near +180 degrees and would read as a margin above 180,
+* so it prints none.
+if pm_deg < 180
+  print pm_deg
+else
+  echo loop gain has the wrong sign
+end
 
 * output common mode after the 10 mV step, probes idle
 alter @iprobe[acmag] = 0

@@ -183,9 +183,9 @@ def test_loop_cm_dead_cmfb_fails():
         loop_cm(0, 1, SINGLE_POLE_HZ, 5e3)
 
 
-def test_loop_cm_wrong_sign_fails():
-    with pytest.raises(BenchError):
-        loop_cm(-30, 1, SINGLE_POLE_HZ, 5e3)
+def test_loop_cm_wrong_sign_prints_no_margin():
+    with pytest.raises(BenchError, match="pm_deg"):
+        loop_cm(-30, 1, SINGLE_POLE_HZ, 5e3, expect=["pm_deg"])
 
 
 def test_loop_cm_unsettled_step_prints_no_figure():
