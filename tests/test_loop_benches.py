@@ -45,7 +45,7 @@ def crossover(loop_gain, pole_1, pole_2):
 
 
 def ramp_factor(tau, rise):
-    """How much more of a step is left after a linear ramp of length rise through a pole at tau."""
+    """What a linear ramp of length rise leaves after one pole of time constant tau, against a step at its start."""
     return tau / rise * (math.exp(rise / tau) - 1)
 
 
