@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LEAVES := ota booster_p booster_n cmfb
 BENCHES := function closed_loop ota_gain band noise supply cmrr offset loop_dm loop_cm loop_boost startup overload settle
 
-.PHONY: all venv tables sizes capacitors layout layout-images demo test pytest signoff plots crossings headroom $(BENCHES)
+.PHONY: all venv tables sizes capacitors layout layout-images demo test pytest signoff plots records crossings headroom model $(BENCHES)
 
 all: test
 
@@ -62,6 +62,13 @@ headroom:
 crossings:
 	python3 crossings/run.py
 
-plots: $(PYTHON)
-	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+# the model bench at every corner, then its long records into doc/records.csv (not in CI)
+model: $(PYTHON)
+	signoff sim $(CONFIG) model
+
+records: model
+	$(PYTHON) model/records.py
+
+# datasheet plots: band and function through signoff sim, the model's runs and records, the layout
+plots: records layout-images
 	$(PYTHON) doc/plots.py

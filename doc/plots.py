@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the band and function benches, run through signoff sim."""
+"""Datasheet plots from the band, function and model benches, run through signoff sim, and from
+the model's long records."""
 
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +13,10 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import channel  # noqa: E402
+import records  # noqa: E402
+
 CONFIG = "signoff/channel.toml"
 RUNS = ROOT / "build" / "signoff" / "channel.sim.{bench}" / "spec" / "{bench}" / "{corner}"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -35,12 +41,14 @@ def closed_loop_response():
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
         frequency, gain = read("band", corner, "band_gain.txt")
-        axes.semilogx(frequency, gain, label=corner)
+        line, = axes.semilogx(frequency, gain, label=corner)
+        _, blocks = records.load(corner)
+        axes.semilogx(frequency, channel.gain_db(frequency, blocks), linestyle=":", color=line.get_color())
     axes.set_xlim(1e-6, 1e7)
     axes.set_ylim(0, 45)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title("Closed-loop response, extracted leaves, band bench")
+    axes.set_title("Band bench (solid) and model (dotted), extracted leaves")
     axes.grid(True, which="major", alpha=0.4)
     axes.legend()
     figure.tight_layout()
@@ -60,7 +68,41 @@ def function_waveform():
     figure.savefig(ROOT / "doc" / "function_tt.png")
 
 
+def noise_spectrum():
+    figure, panels = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
+    for axes, corner in zip(panels, ("tt", "ff_hot")):
+        record, blocks = records.load(corner)
+        f = np.array(record["noise_frequency"])
+        ota = channel.input_noise_density(f, blocks, np.array(record["ota_noise_density"]), 0 * f)
+        simulated = channel.input_noise_density(f, blocks, 0 * f, np.array(record["pr_noise_density"]))
+        junction = channel.input_noise_density(f, blocks, 0 * f, channel.junction_current_density(blocks, record["temp"]))
+        for density, label in ((ota, "OTA"), (simulated, "pseudo-res., .noise"), (junction, "junctions, 4kTG")):
+            axes.loglog(f, 1e9 * np.sqrt(density), label=label)
+        axes.loglog(f, 1e9 * np.sqrt(ota + simulated + junction), "k--", label="total")
+        axes.set_title(f"{corner}, model from .noise")
+        axes.set_xlabel("frequency (Hz)")
+        axes.grid(True, which="major", alpha=0.4)
+    panels[0].set_ylabel("input noise (nV/rtHz)")
+    panels[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "noise_spectrum.png")
+
+
+def gain_histogram():
+    gains = np.loadtxt(ROOT / "build" / "records" / "spread_gains.txt")
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.hist(gains, bins=25)
+    axes.set_xlabel("gain at 10 Hz (dB)")
+    axes.set_ylabel("channels")
+    axes.set_title(f"Model gain of {len(gains)} channels, kit capacitor mismatch, tt")
+    axes.grid(True, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "gain_spread.png")
+
+
 if __name__ == "__main__":
     closed_loop_response()
     function_waveform()
+    noise_spectrum()
+    gain_histogram()
     sys.exit(0)

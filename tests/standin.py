@@ -18,9 +18,9 @@ class BenchError(Exception):
     pass
 
 
-def deck(bench, cases, params=None):
+def deck(bench, cases, params=None, folder=BENCHES):
     """The bench with its includes dropped and the stand-in cases and parameters in their place."""
-    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    lines = (folder / f"{bench}.sp").read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
     standins = [(CASES / f"{case}.sp").read_text() for case in cases]
     values = {"vdd": 1.8, **(params or {})}
@@ -43,15 +43,17 @@ def figures(text):
     return found
 
 
-def run(bench, cases, expect, params=None, timeout=120):
-    """Simulate, and return the single finite value of each name in expect."""
+def run(bench, cases, expect, params=None, timeout=120, folder=BENCHES, workdir=None):
+    """Simulate, and return the single finite value of each name in expect. The files that the
+    bench writes stay in workdir when one is given."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / f"{bench}.sp"
-        path.write_text(deck(bench, cases, params))
+    with tempfile.TemporaryDirectory() as scratch:
+        where = Path(workdir or scratch)
+        path = where / f"{bench}.sp"
+        path.write_text(deck(bench, cases, params, folder))
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=where, capture_output=True,
                                   text=True, timeout=timeout)
         except subprocess.TimeoutExpired as error:
             raise BenchError(f"{bench}: ngspice did not finish in {timeout} s") from error

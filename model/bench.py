@@ -1,0 +1,279 @@
+"""Model bench: block runs at signoff's corner, the model's fit, and the transistors beside it."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import channel
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "model" / "decks"
+BENCHES = ROOT / "benches"
+TOP = ROOT / "ip" / "channel.spice"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s+=\s+(\S+)\s*$")
+FAILURE = re.compile(r"\berror\b|\bfailed\b|no such|not found|singular|too small", re.IGNORECASE)
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+TIMEOUT_S = 900
+
+
+class BenchFailure(Exception):
+    pass
+
+
+def subcircuits(text):
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+
+
+def resolve(path, leaves, seen=None):
+    """A file's lines with every include that exists beside it inlined, and each leaf's file dropped."""
+    seen = seen or set()
+    if path in seen:
+        raise BenchFailure(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if not match:
+            lines.append(line)
+            continue
+        target = (path.parent / match.group(1).strip("\"'")).resolve()
+        if not target.exists():
+            lines.append(line)
+            continue
+        if subcircuits(target.read_text()) & leaves:
+            continue
+        lines.extend(resolve(target, leaves, seen | {path}))
+    return lines
+
+
+def assemble(deck, header, netlist):
+    """The deck as signoff would run it: title, corner header, the leaves, then the deck's own lines."""
+    leaves = subcircuits(Path(netlist).read_text())
+    title, *body = resolve(Path(deck), leaves)
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def figures(log):
+    """Every "name = number" line of a log, as {name: [values]}, failing on an unparsed value."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise BenchFailure(f"unparsed figure: {line.strip()}") from error
+        found.setdefault(name, []).append(value)
+    return found
+
+
+def simulate(name, deck, folder, header, netlist, expect):
+    """Run one assembled deck in the folder and return the finite figures that it must print."""
+    path = folder / f"{name}.sp"
+    path.write_text(assemble(deck, header, netlist))
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        raise BenchFailure(f"{name}: ngspice ran past {TIMEOUT_S} s") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchFailure(f"{name}: ngspice exited with {done.returncode}")
+    failures = [line for line in log.splitlines() if FAILURE.search(line)]
+    if failures:
+        raise BenchFailure(f"{name}: " + " | ".join(failures[:3]))
+    found = figures(log)
+    result = {}
+    for figure in expect:
+        values = found.get(figure, [])
+        if len(values) != 1 or not math.isfinite(values[0]):
+            raise BenchFailure(f"{name}: {figure} printed as {values}, not once and finite")
+        result[figure] = values[0]
+    return result
+
+
+def columns(path, count):
+    """A wrdata file as an array of rows, each of exactly count numbers."""
+    if not path.exists():
+        raise BenchFailure(f"{path.name} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(value) for value in line.split()]
+        except ValueError as error:
+            raise BenchFailure(f"{path.name}:{number}: {line.strip()}") from error
+        if len(row) != count or not all(math.isfinite(value) for value in row):
+            raise BenchFailure(f"{path.name}:{number}: expected {count} finite numbers")
+        rows.append(row)
+    if len(rows) < 2:
+        raise BenchFailure(f"{path.name} holds {len(rows)} rows")
+    return np.array(rows)
+
+
+def complex_columns(path, vectors):
+    """Frequency and each complex vector of an AC wrdata file (frequency, real, imaginary per vector)."""
+    data = columns(path, 3 * vectors)
+    frequency = data[:, 0]
+    for vector in range(1, vectors):
+        if not np.allclose(data[:, 3 * vector], frequency):
+            raise BenchFailure(f"{path.name}: the vectors' frequencies differ")
+    return frequency, [data[:, 3 * v + 1] + 1j * data[:, 3 * v + 2] for v in range(vectors)]
+
+
+def top_capacitors(top, leaves):
+    """The channel top's capacitors on in_p, as subcircuits top_cin, top_cf and top_wire from its own
+    lines, after the files that it includes other than the leaves'.
+
+    Cin joins in_p to the electrode side inp, Cf joins in_p to the opposite output outn, and the
+    wiring capacitors join in_p to vss. A capacitor is a C line, a kit MIM capacitor, or an
+    instance of a subcircuit from the top's own included files (the input array).
+    """
+    text = top.read_text()
+    included = []
+    for target in re.findall(r"^\s*\.include\s+(\S+)", text, re.MULTILINE | re.IGNORECASE):
+        path = top.parent / target
+        if not subcircuits(path.read_text()) & leaves:
+            included.extend(resolve(path, leaves))
+    arrays = subcircuits("\n".join(included))
+    body = re.search(r"^\.subckt\s+channel\b.*?$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise BenchFailure(f"{top.name} has no channel subcircuit")
+    roles = {"inp": [], "outn": [], "vss": []}
+    for line in body.group(1).splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0][0].upper() not in "XC":
+            continue
+        nodes = {word.lower() for word in words[1:3]}
+        model = words[3].lower() if len(words) > 3 else ""
+        is_capacitor = (words[0][0].upper() == "C" or model.startswith("sky130_fd_pr__cap_mim")
+                        or model in arrays)
+        if not is_capacitor or "in_p" not in nodes:
+            continue
+        other = (nodes - {"in_p"}).pop()
+        if other in roles:
+            roles[other].append(words)
+    if not roles["inp"] or not roles["outn"]:
+        raise BenchFailure(f"{top.name}: no input or feedback capacitor on in_p")
+    lines = included
+    for name, role in (("top_cin", "inp"), ("top_cf", "outn"), ("top_wire", "vss")):
+        lines.append(f".subckt {name} plate ground")
+        for words in roles[role]:
+            lines.append(" ".join([words[0], "plate", "ground", *words[3:]]))
+        if not roles[role]:
+            lines.append("R_open plate ground 1e30")
+        lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchFailure("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    temp = float(env["SIGNOFF_TEMP"])
+
+    def run(name, deck, expect):
+        return simulate(name, deck, folder, header, netlist, expect)
+
+    # the top's capacitors at this corner (the netlist holds only the leaves)
+    (folder / "top_capacitors.spice").write_text(top_capacitors(TOP, subcircuits(Path(netlist).read_text())))
+    caps = run("capacitors", DECKS / "capacitors.sp", ["cin_pf", "cf_pf", "wire_pf"])
+    cin, cf, wire = (1e-12 * caps[key] for key in ("cin_pf", "cf_pf", "wire_pf"))
+
+    # one pseudo-resistor
+    pr = run("pseudo_res", DECKS / "pseudo_res.sp", ["g_pr_ps", "c_ab_ff", "c_a_ff"])
+    g_pr = 1e-12 * pr["g_pr_ps"]
+    c_ab, c_a = 1e-15 * pr["c_ab_ff"], 1e-15 * pr["c_a_ff"]
+    noise_rows = columns(folder / "pseudo_res_noise.txt", 2)
+    iv_rows = columns(folder / "pseudo_res_iv.txt", 4)
+
+    # the OTA, loaded as in the channel
+    (folder / "parameters.spice").write_text(f".param feedback_load={cf * cin / (cin + cf):.6e}\n")
+    ota = run("ota", DECKS / "ota.sp", ["offset_mv", "input_cm_error_mv", "cp_ota_pf", "gp_ota_ps"])
+    frequency, (gain,) = complex_columns(folder / "ota_gain.txt", 1)
+    cm_frequency, (cm_to_dm, cm_to_cm) = complex_columns(folder / "ota_cm.txt", 2)
+    ota_noise_rows = columns(folder / "ota_noise.txt", 2)
+    cp_ota = 1e-12 * ota["cp_ota_pf"]
+
+    blocks = channel.Blocks(cin=cin, cf=cf + c_ab, cp=cp_ota + wire + c_a - c_ab, g_pr=g_pr,
+                            frequency=frequency, ota_gain=gain)
+
+    # the model's figures
+    noise_f = ota_noise_rows[:, 0]
+    ota_density = ota_noise_rows[:, 1] ** 2
+    if not np.allclose(noise_rows[:, 0], noise_f):
+        raise BenchFailure("the OTA's and the pseudo-resistor's noise grids differ")
+    simulated_current = noise_rows[:, 1] ** 2
+    junction = channel.junction_current_density(blocks, temp)
+    model = {
+        "gain_10hz_db": float(channel.gain_db(10.0, blocks)),
+        "f_hp_hz": channel.corner(blocks, "low"),
+        "f_lp_hz": channel.corner(blocks, "high"),
+        "noise_uvrms": 1e6 * channel.rms(noise_f, channel.input_noise_density(
+            noise_f, blocks, ota_density, simulated_current)),
+        "noise_junction_uvrms": 1e6 * channel.rms(noise_f, channel.input_noise_density(
+            noise_f, blocks, ota_density, simulated_current + junction)),
+        "offset_mv": ota["offset_mv"],
+    }
+
+    # the transistors at the same corner
+    closed = run("closed_loop", BENCHES / "closed_loop.sp", ["gain_10hz_db"])
+    band = run("band", BENCHES / "band.sp", ["f_hp_hz", "f_lp_hz"])
+    noise = run("noise", BENCHES / "noise.sp", ["noise_uvrms"])
+    offset = run("offset", BENCHES / "offset.sp", ["offset_mv"])
+    transistors = {"gain_10hz_db": closed["gain_10hz_db"], "f_hp_hz": band["f_hp_hz"],
+                   "f_lp_hz": band["f_lp_hz"], "noise_uvrms": noise["noise_uvrms"],
+                   "offset_mv": offset["offset_mv"]}
+
+    printed = {
+        "cin_pf": 1e12 * blocks.cin, "cf_pf": 1e12 * blocks.cf, "cp_pf": 1e12 * blocks.cp,
+        "g_pr_ps": 1e12 * blocks.g_pr, "gp_ota_ps": ota["gp_ota_ps"], "ota_dc_gain_db": float(20 * np.log10(abs(gain[0]))),
+        "beta": channel.beta(blocks),
+        **{name: value for name, value in model.items()},
+        **{f"{name.rsplit('_', 1)[0]}_transistors_{name.rsplit('_', 1)[1]}": value
+           for name, value in transistors.items()},
+        "gain_error_db": model["gain_10hz_db"] - transistors["gain_10hz_db"],
+        "pr_noise_fa": 1e15 * float(np.sqrt(np.mean(simulated_current))),
+        "pr_junction_fa": 1e15 * float(np.sqrt(junction)),
+    }
+    printed["pr_noise_ratio"] = printed["pr_noise_fa"] / printed["pr_junction_fa"]
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+    # parameters for the long records
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": temp, "printed": printed,
+              "cin": blocks.cin, "cf": blocks.cf, "cp": blocks.cp, "g_pr": blocks.g_pr, "cf_capacitor": cf,
+              "frequency": frequency.tolist(), "ota_gain": [[v.real, v.imag] for v in gain],
+              "cm_frequency": cm_frequency.tolist(),
+              "cm_to_dm": [[v.real, v.imag] for v in cm_to_dm], "cm_to_cm": [[v.real, v.imag] for v in cm_to_cm],
+              "noise_frequency": noise_f.tolist(), "ota_noise_density": ota_density.tolist(),
+              "pr_noise_density": simulated_current.tolist(),
+              "pr_across": iv_rows[:, 1].tolist(), "pr_current": iv_rows[:, 3].tolist()}
+    (folder / "model.json").write_text(json.dumps(record))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchFailure, ValueError, RuntimeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
