@@ -52,6 +52,7 @@ let index = 0
 foreach place xdut xheld
   let minimum = 1e4
   foreach device $nfet
+    let margin = -1e9
     let margin = 1000 * (abs(@m.{$place}.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$place}.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
     echo "headroom $place $device margin $&margin mV"
     if margin < minimum
@@ -59,6 +60,7 @@ foreach place xdut xheld
     end
   end
   foreach device $nfet_lvt
+    let margin = -1e9
     let margin = 1000 * (abs(@m.{$place}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.{$place}.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
     echo "headroom $place $device margin $&margin mV"
     if margin < minimum
@@ -66,6 +68,7 @@ foreach place xdut xheld
     end
   end
   foreach device $pfet
+    let margin = -1e9
     let margin = 1000 * (abs(@m.{$place}.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$place}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
     echo "headroom $place $device margin $&margin mV"
     if margin < minimum
@@ -73,6 +76,7 @@ foreach place xdut xheld
     end
   end
   foreach device $pfet_lvt
+    let margin = -1e9
     let margin = 1000 * (abs(@m.{$place}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$place}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     echo "headroom $place $device margin $&margin mV"
     if margin < minimum
@@ -84,7 +88,18 @@ foreach place xdut xheld
 end
 let rest_min_margin_mv = minima[0]
 let swing_min_margin_mv = minima[1]
-print rest_min_margin_mv swing_min_margin_mv
+* A listed device that the netlist lacks leaves its margin at -1e9 mV, where ngspice would carry
+* the previous device's margin on, so its place prints no figure.
+if rest_min_margin_mv > -1e8
+  print rest_min_margin_mv
+else
+  echo "headroom: a listed device is missing at rest"
+end
+if swing_min_margin_mv > -1e8
+  print swing_min_margin_mv
+else
+  echo "headroom: a listed device is missing at the swing ends"
+end
 let swing_out_p = v(held_p)
 let swing_out_n = v(held_n)
 echo "headroom swing ends out_p $&swing_out_p V out_n $&swing_out_n V"
