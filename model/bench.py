@@ -175,6 +175,18 @@ def top_capacitors(top, leaves):
     return "\n".join(lines) + "\n"
 
 
+def fit(capacitors, pseudo_res, cp_ota, frequency, gain):
+    """The model's blocks from the block runs (figures in pF, pS and fF as the decks print them).
+
+    The pseudo-resistor's capacitance across it adds to Cf, and the rest of its capacitance at the
+    OTA input, with the top's wiring, to Cp.
+    """
+    c_ab, c_a = 1e-15 * pseudo_res["c_ab_ff"], 1e-15 * pseudo_res["c_a_ff"]
+    return channel.Blocks(cin=1e-12 * capacitors["cin_pf"], cf=1e-12 * capacitors["cf_pf"] + c_ab,
+                          cp=1e-12 * (cp_ota + capacitors["wire_pf"]) + c_a - c_ab,
+                          g_pr=1e-12 * pseudo_res["g_pr_ps"], frequency=frequency, ota_gain=gain)
+
+
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -197,12 +209,10 @@ def main():
     # the top's capacitors at this corner (the netlist holds only the leaves)
     (folder / "top_capacitors.spice").write_text(top_capacitors(TOP, subcircuits(Path(netlist).read_text())))
     caps = run("capacitors", DECKS / "capacitors.sp", ["cin_pf", "cf_pf", "wire_pf"])
-    cin, cf, wire = (1e-12 * caps[key] for key in ("cin_pf", "cf_pf", "wire_pf"))
+    cin, cf = 1e-12 * caps["cin_pf"], 1e-12 * caps["cf_pf"]
 
     # one pseudo-resistor
     pr = run("pseudo_res", DECKS / "pseudo_res.sp", ["g_pr_ps", "c_ab_ff", "c_a_ff"])
-    g_pr = 1e-12 * pr["g_pr_ps"]
-    c_ab, c_a = 1e-15 * pr["c_ab_ff"], 1e-15 * pr["c_a_ff"]
     noise_rows = columns(folder / "pseudo_res_noise.txt", 2)
     iv_rows = columns(folder / "pseudo_res_iv.txt", 4)
 
@@ -212,10 +222,7 @@ def main():
     frequency, (gain,) = complex_columns(folder / "ota_gain.txt", 1)
     cm_frequency, (cm_to_dm, cm_to_cm) = complex_columns(folder / "ota_cm.txt", 2)
     ota_noise_rows = columns(folder / "ota_noise.txt", 2)
-    cp_ota = 1e-12 * ota["cp_ota_pf"]
-
-    blocks = channel.Blocks(cin=cin, cf=cf + c_ab, cp=cp_ota + wire + c_a - c_ab, g_pr=g_pr,
-                            frequency=frequency, ota_gain=gain)
+    blocks = fit(caps, pr, ota["cp_ota_pf"], frequency, gain)
 
     # the model's figures
     noise_f = ota_noise_rows[:, 0]
@@ -246,11 +253,14 @@ def main():
 
     printed = {
         "cin_pf": 1e12 * blocks.cin, "cf_pf": 1e12 * blocks.cf, "cp_pf": 1e12 * blocks.cp,
-        "g_pr_ps": 1e12 * blocks.g_pr, "gp_ota_ps": ota["gp_ota_ps"], "ota_dc_gain_db": float(20 * np.log10(abs(gain[0]))),
-        "beta": channel.beta(blocks),
-        **{name: value for name, value in model.items()},
-        **{f"{name.rsplit('_', 1)[0]}_transistors_{name.rsplit('_', 1)[1]}": value
-           for name, value in transistors.items()},
+        "g_pr_ps": 1e12 * blocks.g_pr, "gp_ota_ps": ota["gp_ota_ps"],
+        "ota_dc_gain_db": float(20 * np.log10(abs(gain[0]))), "beta": channel.beta(blocks),
+        **model,
+        "gain_10hz_transistors_db": transistors["gain_10hz_db"],
+        "f_hp_transistors_hz": transistors["f_hp_hz"],
+        "f_lp_transistors_hz": transistors["f_lp_hz"],
+        "noise_transistors_uvrms": transistors["noise_uvrms"],
+        "offset_transistors_mv": transistors["offset_mv"],
         "gain_error_db": model["gain_10hz_db"] - transistors["gain_10hz_db"],
         "pr_noise_fa": 1e15 * float(np.sqrt(np.mean(simulated_current))),
         "pr_junction_fa": 1e15 * float(np.sqrt(junction)),

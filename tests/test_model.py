@@ -330,3 +330,12 @@ def test_spread_deck_names_every_capacitor(tmp_path):
 def test_records_need_the_model_runs(tmp_path):
     with pytest.raises(FileNotFoundError, match="signoff sim"):
         records.load("tt", runs=tmp_path)
+
+
+def test_fit_puts_the_pseudo_resistor_across_cf():
+    frequency = np.array([1.0, 10.0])
+    model = bench.fit({"cin_pf": 60.0, "cf_pf": 0.6, "wire_pf": 0.02}, {"g_pr_ps": 2.0, "c_ab_ff": 0.5, "c_a_ff": 3.0},
+                      2.8, frequency, np.array([1e5, 1e4]))
+    assert model.cin == pytest.approx(60e-12) and model.cf == pytest.approx(0.6005e-12)
+    # 2.8 pF of OTA, 20 fF of wiring and the 2.5 fF of the pseudo-resistor to AC ground
+    assert model.cp == pytest.approx(2.8225e-12) and model.g_pr == pytest.approx(2e-12)
