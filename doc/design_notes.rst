@@ -258,3 +258,97 @@ Fingers against one device
    bins and scales by finger width. The CMFB's gain is 2.5 % lower drawn (its pairs are 2 µm
    fingers), and the boosters' gains 0.3 to 0.55 dB higher. In both cases a schematic split into
    the drawn fingers gives the extracted figure to 0.01 %, so the wiring is not the cause.
+
+Model and bench measurements
+----------------------------
+
+Failures met while building the model bench (model/bench.py and its decks in model/decks/) and
+while giving each bench's measurement a known-answer test on an ideal stand-in (tests/).
+
+The OTA's input capacitance through its DC feedback
+   The model's OTA deck closes each output on the opposite input at DC only and drives the inputs
+   through 1 F. With 1e12 H inductors for the DC path, the inductor loaded the output at 1 mHz
+   (6 GΩ against an output resistance near 1e10 Ω). With 1e18 H the input's admittance came out
+   with a negative real part and Cp near zero, and the model's noise was 4 % under the
+   transistors'. The DC path is now 1e15 Ω, whose current the deck takes out. Cp then read
+   6.2 pF at 10 Hz against 2.8 pF above 100 Hz, and the model's noise came out 5.7 % over. The
+   output swings A times the input in that run, so a few attofarads from an output back to an
+   input look like picofarads at the input, while in the channel that coupling sits in parallel
+   with Cf and is negligible there. Cp is now read with the outputs held at AC ground (2.81 pF at
+   tt), and the model's noise is within 0.3 % of the noise bench at tt (3.749 against
+   3.740 µVrms, model bench, sim).
+
+Noise plot names
+   ngspice numbers the plots of a noise analysis after every plot made before it in the same
+   run, so ``setplot noise1`` found no plot after two AC runs. The decks take the spectrum with
+   ``setplot previous`` instead.
+
+Corners read between sweep points
+   ``meas ... when`` reads a crossing by linear interpolation in frequency between sweep points.
+   At 10 points a decade the band bench read the high-pass corner up to 1.3 % high, and the gmin
+   shift up to 1.4 points off, on a stand-in with a known pole (a failing 10 % gmin row read
+   9.7 %). The sweeps now have 100 points a decade. At ff_hot f_HP reads 0.750 Hz instead of
+   0.757 Hz, and the band bench takes 16 s instead of a few.
+
+Offset with the outputs at a rail
+   In unity feedback, outputs stuck at a rail tie the inputs together, and the offset bench read
+   0 mV, which passes the ±3 mV row. The bench now prints no offset when the output common mode
+   is more than 100 mV from vcm (the CMFB holds it within tens of millivolts).
+
+Margins of a loop of the wrong sign
+   loop_dm, loop_cm and loop_boost take the margin as 180° plus the phase at the crossover. A loop
+   of the wrong sign starts near +180° and read as margins of 241° to 272° on stand-ins, which
+   pass the rows. A margin of 180° or more now prints nothing. In loop_boost, ngspice's ``if`` did
+   not expand the loop's vector name and took the else branch silently, so the value is copied to
+   a plain vector first. loop_cm also read the settling of its 10 mV step against the value at
+   60 µs, so an output still moving read as settled, and it now prints its step figures only when
+   the step has arrived within 0.5 mV.
+
+Junction noise at ff_hot
+   The model adds 4kT·G_pr for each pseudo-resistor. At ff_hot G_pr is 2.45 pS, and the term takes
+   the model's noise from 3.93 to 4.18 µVrms (model bench, CI), which misses the 4 µVrms stretch
+   that .noise alone meets. ngspice's own noise of a lone pseudo-resistor is under 0.06 % of the
+   term's amplitude at every corner, so the term counts nothing twice. The 8 µVrms row holds
+   with the term. The stretch would need G_pr lower at 70 °C, which the high-pass corner allows
+   (0.75 Hz against 1 Hz) but the 0 °C operating point does not (LR-5).
+
+150 mV interferer at the hot crossings, three attempts
+   With a 50 Hz common-mode interferer of 150 mV peak (three times the specified 50 mV), the
+   function bench reads 38.56 to 39.13 dB at the 70 °C crossings. The OTA inputs follow the
+   electrodes' common mode through Cin while the CMFB holds the outputs, so the interferer lies
+   across each pseudo-resistor. A scratch sweep of one pseudo-resistor at ff and 70 °C (outside
+   CI) showed that the stack levels off near 65 fA either way, and that the settle device's drain
+   junction, a single diode across the pseudo-resistor, carries 1.85 pA at -150 mV. Over the sine
+   its mean conductance rises from 2.4 to 13.4 pS, and f_HP moves towards 10 Hz.
+
+   Each attempt below held the window at the hot crossings and broke a 0 °C row (function with
+   150 mV at the hot crossings, band, settle and closed_loop at tt, ss_cold, ff_hot and
+   sf_cold_low, ``signoff sim`` in a scratch copy; closed_loop without mismatch samples). Each was
+   taken out.
+
+   1. Settle device's well on the stack's middle node, so its junction path crosses two junctions
+      in series. 39.887 to 39.914 dB hot and f_HP 0.503 Hz at ff_hot, but gmin_shift 42.8 % at
+      ss_cold and the input common mode -47.6 mV at sf_cold_low and 0 °C.
+   2. Every well on the middle node, so each junction path is back to back. 39.968 to 39.978 dB
+      hot and f_HP 0.502 Hz, but a steady -28 to -36 mV input common-mode error at 0 °C at every
+      corner.
+   3. As 2, with the stack at twice the minimum width. 39.945 to 39.952 dB hot and f_HP 0.604 Hz,
+      but the 0 °C input common mode at +60.2 mV at tt and -62.8 mV at sf_cold_low, and gmin_shift
+      14.8 % at ss_cold.
+
+   The settle junction that the interferer forward-biases at 70 °C is the same element that holds
+   the inputs' 0 °C operating point, and each change that removes it moves that operating point
+   out of ±20 mV. The best figure stays 38.56 dB (fs_hot_low) on the present design, which
+   signoff/pending lists. A fix needs a 0 °C operating point that does not rest on sub-femtoampere
+   currents (LR-5).
+
+Cold operating-point rows, three attempts
+   The rows input_cm_cmrr (one mismatch sample at ss_cold, -22.1 mV) and, at the crossing
+   fs_cold_low, gmin_shift rest on the same floor: at 0 °C an off settle device at zero Vds is
+   computed to conduct about ±1e-17 A, which is rounding in the model. The attempts are recorded
+   above: vntol and itl1 with nodesets (the operating point converges, and the floor of about
+   ±20 mV remains), a tighter vntol or reltol (-78 and -72 mV in a scratch run at sf, 1.62 V,
+   0 °C), and abstol (no change). The settle pair of the high-pass attempts and the three
+   interferer attempts moved the floor but never under it. LR-5 shows that no element can lift
+   the cold inputs off rounding and still keep f_HP at ff_hot under 1 Hz. The best figures are
+   -22.1 mV for input_cm_cmrr (CI) and a gmin_shift of 25.4 % at fs_cold_low (crossings).

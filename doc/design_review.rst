@@ -40,8 +40,9 @@ First review
      - Cf is one 17 x 17 µm unit (0.6 pF). The stack has two devices in separate wells. The band
        sweep starts at 1 nHz and its measure voids the run when there is no crossing.
      - band at every corner, and again with gmin ten times lower (project row gmin_shift, under
-       10 %). CI: f_HP 0.757 Hz at ff_hot and 0.19 mHz at ss_cold. The gmin shift is 0.37 % at
-       tt, under 0.01 % hot, and 6.3 % and 8.3 % at the cold corners, where the two operating
+       10 %). The sweep has 100 points a decade, since the measure interpolates linearly between
+       points. CI: f_HP 0.750 Hz at ff_hot and 0.19 mHz at ss_cold. The gmin shift is 0.30 % at
+       tt, under 0.01 % hot, and 6.7 % and 8.2 % at the cold corners, where the two operating
        points differ by a few mV through rounding. It has read up to 30.6 % there with other
        netlists, so it is met today but not by a wide margin (LR-5).
    * - DR-3
@@ -86,7 +87,10 @@ First review
        77.3 dB at tt. (Before the bench's drive was corrected, sim printed 69.3 dB for what was
        63.3 dB.) The function bench at ss_cold with interferers of 0 and 150 mV peak (project row
        function_interferer). CI: 39.991 dB and 39.990 dB. crossings: at the hot crossings the
-       150 mV interferer gives 38.6 to 39.1 dB (listed in signoff/pending), 50 mV holds.
+       150 mV interferer gives 38.6 to 39.1 dB, 50 mV holds. Three attempts on the pseudo-resistor
+       held the hot crossings and each broke a 0 °C row (design notes), so it is listed in
+       signoff/pending as out of reach. The model's imbalance record puts the CMRR from 100 kΩ
+       of electrode imbalance at 79.8 dB (make records).
    * - DR-7
      - A strong settle switch is below threshold at ss_cold, or moves the feedback pole below
        the crossover.
@@ -109,8 +113,14 @@ First review
    * - DR-9
      - .noise leaves out the junction noise of the pseudo-resistors, about 1 µVrms at ff_hot.
      - loses margin
-     - The model adds 4kT·G for the junctions.
-     - Not built yet (model). Listed.
+     - The model adds 4kT·G_pr for the junctions, with G_pr from an AC run of one pseudo-resistor
+       at the corner.
+     - The model bench runs .noise of a lone pseudo-resistor at every corner beside 4kT·G_pr.
+       CI: ngspice's noise is under 0.06 % of the term's amplitude everywhere (0.02 % at ff_hot,
+       0.216 fA/√Hz for the term), held under 10 % by the project row pseudo_res_noise_share.
+       With the term the model's noise is 4.18 µVrms at ff_hot against 3.93 without (1.42 µVrms
+       in quadrature, above the 1 µVrms booked), under the 8 µVrms row (project row
+       noise_junction) and over the 4 µVrms stretch (noise_junction_stretch, missed).
 
 Second review
 -------------
@@ -170,9 +180,12 @@ Review of the corners, layout, model and faults
      - $SIGNOFF_NETLIST holds only the listed leaves, so a model that reads Cin and Cf there finds
        only booster_n's capacitor.
      - blocks model_gain
-     - The model bench is to measure Cin and Cf by an AC run of the top's capacitors.
-     - Not built yet (the model). closed_loop already measures one Cin array and one Cf unit
-       by AC current in every run (cin_cf_ratio_error_pct, 0 at every corner). Listed.
+     - The model bench measures Cin and Cf by an AC run of the top's own capacitor lines, taken
+       from ip/channel.spice, at the corner.
+     - CI, model bench: Cin 58.82, 66.32 and 51.78 pF and Cf 0.5887, 0.6637 and 0.5182 pF at tt,
+       ss_cold and ff_hot. model_gain (model minus transistors at 10 Hz) is -0.0005 to
+       +0.0003 dB at every corner, against ±0.1 dB. closed_loop also measures one Cin array and
+       one Cf unit in every run (cin_cf_ratio_error_pct, 0 at every corner).
    * - LR-3
      - A circuit fault patched into a drawn leaf's netlist changes nothing simulated and only
        breaks LVS.
@@ -180,7 +193,10 @@ Review of the corners, layout, model and faults
      - Circuit faults go into the schematic parts. The slip inside a drawn leaf patches
        layout/draw.py, with build = "make layout".
      - CI of signoff/ota.toml: the fault pcas_well_on_vdd (tests/faults/pcas_well_on_vdd.patch)
-       is caught by lvs. The circuit faults come with the model and are listed.
+       is caught by lvs. CI of signoff/channel.toml: cf_one_size_small (Cf 16 x 16 µm in the
+       top) is caught by gain_10hz (41.007 to 41.038 dB) and, in the model, by model_gain_10hz;
+       booster_n_swapped (sense and reference exchanged on the top's instance lines) is caught
+       by ota_dc_gain (22.5 to 35.4 dB).
    * - LR-4
      - A common-centroid placement slip that keeps the wiring passes LVS, and the kit's mismatch
        has no position term, so no row moves.
@@ -198,5 +214,10 @@ Review of the corners, layout, model and faults
        gain_start (0.01 dB), ota_gain_start (1 dB), noise_start (1 %), cmrr_start (2 dB, every
        mismatch sample).
      - CI: 0 dB, 0.002 dB, 0.002 % and 1.94 dB at worst. The 1.94 dB is in a sample at ss_cold
-       whose CMRR is 111.8 dB; the worst sample (74.8 dB) moves by 0.29 dB. input_cm_cmrr misses by 2.1 mV in one
-       sample at ss_cold (listed).
+       whose CMRR is 111.8 dB; the worst sample (74.8 dB) moves by 0.29 dB. input_cm_cmrr misses
+       by 2.1 mV in one sample at ss_cold (listed, with the attempts in the design notes).
+
+The same review found the model's gain equation sound and put a 2x error in Cp or G_pr at about
+0.03 dB of gain at 10 Hz. With the parameters of the CI run's model bench, twice Cp moves the
+model's gain by 0.0001 dB at every corner and twice G_pr by 0.073 dB at ff_hot (nothing at 0 °C),
+so G_pr is the parameter that the model needs right, and its run at each corner supplies it.

@@ -31,7 +31,8 @@ netlists under ip/, with junction areas and estimated wire capacitance. The CI c
 (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C), ff_hot (ff, 1.98 V, 70 °C) and two crossings of the
 ranges kept as corners, sf_cold_low (sf, 1.62 V, 0 °C) and fs_hot_low (fs, 1.62 V, 70 °C). The
 last column is the worst over the ten crossings of `make crossings` (doc/crossings.csv, the same
-netlists), which CI does not run. No figure here is from the model, which is not built yet.
+netlists), which CI does not run. The model's figures come from the model bench of the same CI
+run, which fits model/channel.py to block runs at each corner and runs the transistors beside it.
 
 | Row | Specification | tt | Worst CI corner | Worst crossing |
 |---|---|---|---|---|
@@ -42,7 +43,7 @@ netlists), which CI does not run. No figure here is from the model, which is not
 | Input noise, 0.5 to 250 Hz (.noise) | ≤ 8 µVrms (stretch 4) | 3.74 µVrms | 3.86 µVrms, ff_hot | 3.87 µVrms, ff 1.62 V 70 °C |
 | CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 77.3 dB | 74.8 dB, ss_cold | not run |
 | Input offset, mean ± 3σ of 30 samples | ±3 mV | -0.95 to 1.24 mV | 1.25 mV, ss_cold | not run |
-| High-pass corner | ≤ 1 Hz | 6.4 mHz | 0.757 Hz, ff_hot | 0.757 Hz, ff 1.62 V 70 °C |
+| High-pass corner | ≤ 1 Hz | 6.4 mHz | 0.750 Hz, ff_hot | 0.750 Hz, ff 1.62 V 70 °C |
 | Low-pass corner | ≥ 250 Hz | 17.9 kHz | 16.2 kHz, ss_cold | 15.4 kHz, ss 1.62 V 70 °C |
 | Supply current | ≤ 40 µA at tt | 24.6 µA | | |
 | Signal loop phase margin | ≥ 60° | 115.7° | 113.9°, sf_cold_low | 113.4°, ss 1.98 V 0 °C |
@@ -50,7 +51,7 @@ netlists), which CI does not run. No figure here is from the model, which is not
 | Booster loops, NMOS cascodes | ≥ 45° | 71.8° | 71.0°, fs_hot_low | 71.0°, fs 1.62 V 0 °C |
 | Booster loops, PMOS cascodes | ≥ 45° | 80.6° | 79.4°, ff_hot | 78.9°, ff 1.62 V 0 °C |
 | Start-up, power-on to settled outputs | ≤ 50 ms | 4.39 ms | 5.21 ms, ss_cold | 6.03 ms, ss 1.62 V 70 °C |
-| Model against transistors | ±0.1 dB | not built yet | | |
+| Model minus transistors, gain at 10 Hz | ±0.1 dB | +0.0003 dB | -0.0005 dB, fs_hot_low | not run |
 
 The project's own rows hold the OTA's input common mode within ±20 mV of its output common mode
 at every operating point, keep every stack, booster and CMFB device saturated at rest and with
@@ -59,12 +60,19 @@ the outputs at ±0.15 V (least margin 85.3 mV at sf_cold_low, and 79.8 mV at the
 (35.8 to 55.5 MΩ), check the transient gain at ss_cold with 0 and 150 mV interferers (39.991 and
 39.990 dB), the CMFB's response to a 10 mV step (no overshoot), the gain of every mismatch sample
 (39.962 to 39.995 dB), and ask that ten times less gmin move the high-pass corner by under 10 %
-(8.3 % at worst, sf_cold_low). At 0 °C the OTA inputs' operating point rests on rounding, so
+(8.2 % at worst, sf_cold_low). At 0 °C the OTA inputs' operating point rests on rounding, so
 closed_loop, ota_gain, noise and cmrr solve it again from starts 30 mV above and below the
 outputs, and rows hold the spread of each figure (CMRR moves by 1.94 dB at worst, in a sample at
 111.8 dB; the others by 0.002 dB or 0.002 % or less). One cmrr sample at ss_cold misses the
 ±20 mV input common-mode row at -22.1 mV, which signoff/pending lists with the other open items.
-The noise stretch row is met and the CMRR stretch row is missed (74.8 dB against 80).
+The noise stretch row is met by .noise and the CMRR stretch row is missed (74.8 dB against 80).
+The model adds the pseudo-resistors' junction noise, which .noise leaves out: 4.18 µVrms at
+ff_hot, under the 8 µVrms of a project row and over the 4 µVrms stretch. Its gain agrees with the
+transistors' within 0.0005 dB, its band edges within 0.1 % (except the 0 °C high-pass corner,
+which rests on rounding) and its noise within 1.8 % (doc/datasheet.rst). The two planted circuit
+faults are caught: Cf one size small (by gain_10hz, and by the model's own gain in a second
+entry) and booster_n's inputs exchanged (by ota_dc_gain). Of the two option faults,
+dropped_op_options is caught and no_op_stepping is not (listed).
 
 Each drawn leaf also has a configuration of its own (signoff/ota.toml, booster_p.toml,
 booster_n.toml, cmfb.toml), which requires zero errors in Magic's and KLayout's DRC, an LVS
@@ -95,14 +103,16 @@ make test      # pytest, the layout, then signoff run on every configuration in 
 ```
 
 `make test` makes a Python virtual environment under build/ with the packages of
-requirements.txt (numpy, pytest and gdstk; scipy is not needed yet). `make layout` draws the four
+requirements.txt (numpy, scipy, pytest, gdstk and matplotlib). `make layout` draws the four
 leaves into build/gds/, and `make layout-images` renders them to doc/ with KLayout's Python
 (`$PYTHON_EXE`). `make tables` reruns the gm/ID sweeps, `make sizes` prints every device's size
 with its reason and rewrites design/sizes.csv, `make <bench>` runs one bench at every corner (for
 example `make loop_boost`; `make headroom` runs signoff/headroom.toml), `make crossings` runs each
 block's shortest bench at the crossings of the ranges into doc/crossings.csv (about an hour on
-eight cores, not in CI), and `make plots` redraws the datasheet's plots (it adds matplotlib to the
-environment). .ci/run installs what is missing and runs `make test` with an empty HOME.
+eight cores, not in CI), `make model` runs the model bench at every corner, `make records` then
+computes the model's long records into doc/records.csv (not in CI), and `make plots` redraws the
+datasheet's plots from the band, function and model benches, the records and the GDS. .ci/run
+installs what is missing and runs `make test` with an empty HOME.
 
 ## Layout of the repository
 
@@ -113,6 +123,7 @@ environment). .ci/run installs what is missing and runs `make test` with an empt
 | layout/ | The gdstk script that draws the four leaves, and the script that renders them |
 | design/ | gm/ID sweeps and tables, the sizing script and its output, the CMFB loop-scaling bench |
 | crossings/ | The runner behind `make crossings` |
+| model/ | The channel's model (channel.py), the model bench and its decks, and the long records |
 | signoff/ | Configurations (channel, headroom and one per drawn leaf), locked limits and the pending list |
-| doc/ | Datasheet, design review, design notes, crossings table and plots |
+| doc/ | Datasheet, design review, design notes, crossings table, long records and plots |
 | tests/ | pytest tests, their stand-in cases and the planted faults |
