@@ -178,27 +178,29 @@ def test_drift_beyond_the_sweep_fails():
 
 # model bench readers
 
+CASES = ROOT / "tests" / "cases"
+TOP = CASES / "model_top"
+
+
 def test_figures_reads_every_value():
-    log = "cin_pf = 5.88e+01\nnoise  warning\n gain_db = -3.5\ngain_db = 2\n"
+    log = (CASES / "model_log.txt").read_text()
     assert bench.figures(log) == {"cin_pf": [58.8], "gain_db": [-3.5, 2.0]}
 
 
 def test_figures_refuses_a_garbled_value():
     with pytest.raises(bench.BenchFailure, match="unparsed"):
-        bench.figures("cin_pf = 5.8x\n")
+        bench.figures((CASES / "model_log_garbled.txt").read_text())
 
 
-@pytest.mark.parametrize("text, message", [
-    ("1 2 3\n4 5\n", "expected 3"),
-    ("1 2 3\n4 nan 6\n", "expected 3"),
-    ("1 2 3\n", "holds 1 rows"),
-    ("1 2 3\n4 five 6\n", "4 five 6"),
+@pytest.mark.parametrize("case, message", [
+    ("wrdata_short_row", "expected 3"),
+    ("wrdata_nan", "expected 3"),
+    ("wrdata_one_row", "holds 1 rows"),
+    ("wrdata_word", "4 five 6"),
 ])
-def test_columns_refuses_bad_files(tmp_path, text, message):
-    path = tmp_path / "data.txt"
-    path.write_text(text)
+def test_columns_refuses_bad_files(case, message):
     with pytest.raises(bench.BenchFailure, match=message):
-        bench.columns(path, 3)
+        bench.columns(CASES / f"{case}.txt", 3)
 
 
 def test_columns_refuses_a_missing_file(tmp_path):
@@ -206,41 +208,16 @@ def test_columns_refuses_a_missing_file(tmp_path):
         bench.columns(tmp_path / "absent.txt", 2)
 
 
-def test_complex_columns_pairs_real_and_imaginary(tmp_path):
-    path = tmp_path / "ac.txt"
-    path.write_text("1 2 -3 1 5 6\n10 7 8 10 -9 1\n")
-    frequency, (first, second) = bench.complex_columns(path, 2)
+def test_complex_columns_pairs_real_and_imaginary():
+    frequency, (first, second) = bench.complex_columns(CASES / "wrdata_complex.txt", 2)
     assert list(frequency) == [1, 10]
     assert list(first) == [2 - 3j, 7 + 8j] and list(second) == [5 + 6j, -9 + 1j]
-    path.write_text("1 2 -3 2 5 6\n10 7 8 10 -9 1\n")
     with pytest.raises(bench.BenchFailure, match="frequencies differ"):
-        bench.complex_columns(path, 2)
+        bench.complex_columns(CASES / "wrdata_complex_unequal.txt", 2)
 
 
-TOP = """* test top
-.include parts.spice
-.include leaf.spice
-.subckt channel inp inn outp outn vcm ibias settle_n vdd vss
-XCINP in_p inp parts_array
-XCINN in_n inn parts_array
-XCFP in_p outn sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ feedback
-XCFN in_n outp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XOTHER in_p outn vsettle leaf
-CWIP in_p vss 20f
-.ends channel
-"""
-
-
-def write_top(tmp_path, text=TOP):
-    (tmp_path / "parts.spice").write_text(".subckt parts_array top bottom\nC1 top bottom 1p\n.ends\n")
-    (tmp_path / "leaf.spice").write_text(".subckt leaf a b c\nR1 a b 1\n.ends\n")
-    top = tmp_path / "top.spice"
-    top.write_text(text)
-    return top
-
-
-def test_top_capacitors_by_role(tmp_path):
-    text = bench.top_capacitors(write_top(tmp_path), {"leaf"})
+def test_top_capacitors_by_role():
+    text = bench.top_capacitors(TOP / "top.spice", {"leaf"})
     assert ".subckt parts_array top bottom" in text and ".subckt leaf" not in text
     cin = text.split(".subckt top_cin plate ground\n")[1].split(".ends")[0]
     cf = text.split(".subckt top_cf plate ground\n")[1].split(".ends")[0]
@@ -258,19 +235,14 @@ def test_top_capacitors_of_the_product():
     assert ".subckt cin_array top bottom" in text
 
 
-def test_top_without_feedback_capacitor_fails(tmp_path):
-    top = write_top(tmp_path, TOP.replace("XCFP in_p outn", "XCFP in_p out_x"))
+def test_top_without_feedback_capacitor_fails():
     with pytest.raises(bench.BenchFailure, match="no input or feedback"):
-        bench.top_capacitors(top, {"leaf"})
+        bench.top_capacitors(TOP / "top_without_feedback.spice", {"leaf"})
 
 
-def test_assemble_drops_the_leaves_and_inlines_the_rest(tmp_path):
-    write_top(tmp_path)
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* a deck\n.include top.spice\n.include run_folder_file.spice\n.end\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt leaf a b c\nR9 a b 2\n.ends\n")
-    text = bench.assemble(deck, "header.spice", netlist)
+def test_assemble_drops_the_leaves_and_inlines_the_rest():
+    netlist = TOP / "cells.spice"
+    text = bench.assemble(TOP / "deck.sp", "header.spice", netlist)
     lines = text.splitlines()
     assert lines[:3] == ["* a deck", ".include header.spice", f".include {netlist}"]
     assert "R1 a b 1" not in text and "C1 top bottom 1p" in text and "XCINP in_p inp parts_array" in text

@@ -1,0 +1,4 @@
+* a deck
+.include top.spice
+.include run_folder_file.spice
+.end
