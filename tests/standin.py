@@ -43,9 +43,9 @@ def figures(text):
     return found
 
 
-def run(bench, cases, expect, params=None, timeout=120, folder=BENCHES, workdir=None):
-    """Simulate, and return the single finite value of each name in expect. The files that the
-    bench writes stay in workdir when one is given."""
+def simulate(bench, cases, params=None, timeout=120, folder=BENCHES, workdir=None):
+    """Run the bench on its stand-ins and return ngspice's log, failing on an exit code or an
+    error line. The files that the bench writes stay in workdir when one is given."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     with tempfile.TemporaryDirectory() as scratch:
@@ -63,6 +63,12 @@ def run(bench, cases, expect, params=None, timeout=120, folder=BENCHES, workdir=
     errors = [line for line in log.splitlines() if ERROR.search(line)]
     if errors:
         raise BenchError(f"{bench}: " + "\n".join(errors[:5]))
+    return log
+
+
+def run(bench, cases, expect, params=None, timeout=120, folder=BENCHES, workdir=None):
+    """Simulate, and return the single finite value of each name in expect."""
+    log = simulate(bench, cases, params, timeout, folder, workdir)
     found = figures(log)
     result = {}
     for name in expect:

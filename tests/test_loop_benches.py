@@ -1,14 +1,10 @@
 """Loop, start-up and overload benches on ideal stand-ins whose answers are known."""
 
 import math
-import shutil
-import subprocess
-import tempfile
-from pathlib import Path
 
 import pytest
 
-from standin import ERROR, BenchError, deck, figures, run
+from standin import BenchError, figures, run, simulate
 
 # kit stand-in capacitors and the benches' own wiring
 FEEDBACK_FARADS = 2e-15 * 17.15 * 17.15
@@ -20,18 +16,7 @@ LOOPS = ["ncas_p", "ncas_n", "pcas_p", "pcas_n"]
 
 def printed(bench, cases, params, name):
     """Every value printed under name, for the benches that print a name more than once."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / f"{bench}.sp"
-        path.write_text(deck(bench, cases, params))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=120)
-    log = done.stdout + done.stderr
-    errors = [line for line in log.splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"{bench}: " + "\n".join(errors[:5]))
-    return figures(log).get(name, [])
+    return figures(simulate(bench, cases, params)).get(name, [])
 
 
 def crossover(loop_gain, pole_1, pole_2):
