@@ -74,15 +74,14 @@ def figures(log):
     return found
 
 
-def simulate(name, deck, folder, header, netlist, expect):
-    """Run one assembled deck in the folder and return the finite figures that it must print."""
-    path = folder / f"{name}.sp"
-    path.write_text(assemble(deck, header, netlist))
+def ngspice(name, folder, timeout=TIMEOUT_S):
+    """Run NAME.sp in the folder, keep its log as NAME.log and return it, failing on an exit code
+    or a failure line."""
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
     except subprocess.TimeoutExpired as error:
-        raise BenchFailure(f"{name}: ngspice ran past {TIMEOUT_S} s") from error
+        raise BenchFailure(f"{name}: ngspice ran past {timeout} s") from error
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
@@ -90,7 +89,13 @@ def simulate(name, deck, folder, header, netlist, expect):
     failures = [line for line in log.splitlines() if FAILURE.search(line)]
     if failures:
         raise BenchFailure(f"{name}: " + " | ".join(failures[:3]))
-    found = figures(log)
+    return log
+
+
+def simulate(name, deck, folder, header, netlist, expect):
+    """Run one assembled deck in the folder and return the finite figures that it must print."""
+    (folder / f"{name}.sp").write_text(assemble(deck, header, netlist))
+    found = figures(ngspice(name, folder))
     result = {}
     for figure in expect:
         values = found.get(figure, [])

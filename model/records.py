@@ -8,7 +8,6 @@ import argparse
 import csv
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -114,13 +113,7 @@ def spread_rows(record, blocks, run_folder, channels=CHANNELS, seed=1):
     (folder / "top_capacitors.spice").write_text((run_folder / "top_capacitors.spice").read_text())
     (folder / ".spiceinit").write_text(bench.SPICEINIT)
     names = spread_deck(folder, channels)
-    done = subprocess.run(["ngspice", "-b", "spread.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=3600)
-    log = done.stdout + done.stderr
-    (folder / "spread.log").write_text(log)
-    if done.returncode != 0:
-        raise RuntimeError(f"spread: ngspice exited with {done.returncode}")
-    values = bench.figures(log)
+    values = bench.figures(bench.ngspice("spread", folder, timeout=3600))
     missing = [name for name in names if len(values.get(name, [])) != 1]
     if missing:
         raise RuntimeError(f"spread: no single value for {missing[:3]}")
