@@ -8,6 +8,11 @@ VCM vcm 0 {vcm_level}
 IBIAS vdd ibias 1u
 VSETTLE settle_n 0 {vdd}
 
+* band: hp_mode high for the monitoring band, low for the diagnostic band
+.param monitoring=1
+VHP hp_drive 0 {monitoring * vdd}
+RHP hp_drive hp_mode 10k
+
 * electrodes: +-300 mV offsets, 2 mVpp differential at 10 Hz, 50 Hz common mode (50 mV peak unless set)
 VINTERFERER interferer 0 sin(0 {interferer_peak} 50)
 VOFFP offset_p interferer {vcm_level + 0.3}
@@ -17,7 +22,7 @@ VTONEN electrode_n offset_n sin(0 -0.5m 10)
 RSP electrode_p inp 100k
 RSN electrode_n inn 100k
 
-XDUT inp inn outp outn vcm ibias settle_n vdd 0 channel
+XDUT inp inn outp outn vcm ibias settle_n hp_mode vdd 0 channel
 .nodeset v(xdut.in_p)={vcm_level} v(xdut.in_n)={vcm_level}
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

@@ -5,12 +5,14 @@
 .include ../ip/cmfb.spice
 .include ../ip/bias.spice
 .include ../ip/pseudo_res.spice
+.include ../ip/element_bias.spice
+.include ../ip/well_follower.spice
 .include ../ip/cin_array.spice
 
 * Copy of the channel top with each booster output and the cascode gate
 * that it drives brought out apart, so that the probes can sit between the two.
 .subckt channel_boost inp inn outp outn gn_p gn_n gp_p gp_n cascode_gn_p cascode_gn_n cascode_gp_p cascode_gp_n
-+ vcm ibias settle_n vdd vss
++ vcm ibias settle_n hp_mode vdd vss
 
 * input and feedback capacitors
 XCINP in_p inp cin_array
@@ -18,9 +20,12 @@ XCINN in_n inn cin_array
 XCFP in_p outn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCFN in_n outp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
-* pseudo-resistors
-XRFP in_p outn vsettle pseudo_res
-XRFN in_n outp vsettle pseudo_res
+* feedback elements, their input-side wells on followers of the inputs
+XRFP in_p outn well_p vsettle vel_p vel_n1 vel_n3 vdd vss pseudo_res
+XRFN in_n outp well_n vsettle vel_p vel_n1 vel_n3 vdd vss pseudo_res
+XFWP in_p well_p vb_bn vdd vss well_follower
+XFWN in_n well_n vb_bn vdd vss well_follower
+XEB ibias hp_mode vel_p vel_n1 vel_n3 vdd vss element_bias
 
 * amplifier
 XOTA in_p in_n outp outn sn_p sn_n sp_p sp_n cascode_gn_p cascode_gn_n cascode_gp_p cascode_gp_n vload vcmfb vtail vdd vss ota
@@ -34,6 +39,8 @@ XBIAS ibias vcm in_p in_n settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p v
 * estimated wiring
 CWIP in_p vss 20f
 CWIN in_n vss 20f
+CWWP well_p vss 50f
+CWWN well_n vss 50f
 
 .ends channel_boost
 
@@ -43,6 +50,11 @@ VCM vcm 0 {vcm_level}
 IBIAS vdd ibias 1u
 VSETTLE settle_n 0 {vdd}
 
+* band: hp_mode high for the monitoring band, low for the diagnostic band
+.param monitoring=1
+VHP hp_drive 0 {monitoring * vdd}
+RHP hp_drive hp_mode 10k
+
 * electrodes
 VINP electrode_p 0 dc {vcm_level}
 VINN electrode_n 0 dc {vcm_level}
@@ -50,7 +62,7 @@ RSP electrode_p inp 100k
 RSN electrode_n inn 100k
 
 XDUT inp inn outp outn booster_ncas_p booster_ncas_n booster_pcas_p booster_pcas_n
-+ gate_ncas_p gate_ncas_n gate_pcas_p gate_pcas_n vcm ibias settle_n vdd 0 channel_boost
++ gate_ncas_p gate_ncas_n gate_pcas_p gate_pcas_n vcm ibias settle_n hp_mode vdd 0 channel_boost
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

@@ -8,13 +8,18 @@ VCM vcm 0 {vcm_level}
 IBIAS vdd ibias 1u
 VSETTLE settle_n 0 {vdd}
 
+* band: hp_mode high for the monitoring band, low for the diagnostic band
+.param monitoring=1
+VHP hp_drive 0 {monitoring * vdd}
+RHP hp_drive hp_mode 10k
+
 * electrodes, driven differentially
 VINP electrode_p 0 dc {vcm_level} ac 0.5
 VINN electrode_n 0 dc {vcm_level} ac -0.5
 RSP electrode_p inp 100k
 RSN electrode_n inn 100k
 
-XDUT inp inn outp outn vcm ibias settle_n vdd 0 channel
+XDUT inp inn outp outn vcm ibias settle_n hp_mode vdd 0 channel
 * start_shift moves the inputs' starting point, to show that no figure depends on it
 .nodeset v(xdut.in_p)={vcm_level + start_shift} v(xdut.in_n)={vcm_level + start_shift}
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

@@ -16,7 +16,12 @@ RSN electrode_n inn 100k
 VSETTLE settle_drive 0 pwl(0 {vdd} 1.01m {vdd} 1.011m 0 21.01m 0 21.011m {vdd} 30.01m {vdd} 30.011m 0 51.01m 0 51.011m {vdd})
 RSETTLE settle_drive settle_n 10k
 
-XDUT inp inn outp outn vcm ibias settle_n vdd 0 channel
+* band: hp_mode high for the monitoring band, low for the diagnostic band
+.param monitoring=1
+VHP hp_drive 0 {monitoring * vdd}
+RHP hp_drive hp_mode 10k
+
+XDUT inp inn outp outn vcm ibias settle_n hp_mode vdd 0 channel
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

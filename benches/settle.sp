@@ -7,12 +7,18 @@ VCM vcm 0 {vcm_level}
 IBIAS vdd ibias 1u
 VSETTLE settle_n 0 0
 
+* band: hp_mode high for the monitoring band, low for the diagnostic band
+.param monitoring=1
+VHP hp_drive 0 {monitoring * vdd}
+RHP hp_drive hp_mode 10k
+
 XBIAS ibias vcm vcm vcm settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd 0 bias
 
 * a is the OTA input side, b the output side at vcm
 VA a 0 dc {vcm_level} ac 1
 VB b 0 {vcm_level}
-XRES a b vsettle pseudo_res
+XEB ibias hp_mode vel_p vel_n1 vel_n3 vdd 0 element_bias
+XRES a b a vsettle vel_p vel_n1 vel_n3 vdd 0 pseudo_res
 
 .control
 op

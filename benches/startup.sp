@@ -14,13 +14,18 @@ IBIAS vdd ibias pwl(0 0 {ramp} 1u)
 VSETTLE settle_drive 0 pwl(0 0 {release} 0 {release + 1u} {vdd})
 RSETTLE settle_drive settle_n 10k
 
+* band: hp_mode high for the monitoring band, low for the diagnostic band, rising with the supply
+.param monitoring=1
+VHP hp_drive 0 pwl(0 0 {ramp} {monitoring * vdd})
+RHP hp_drive hp_mode 10k
+
 * electrodes at +-300 mV offsets through 100 kOhm
 VINP electrode_p 0 {vcm_level + 0.3}
 VINN electrode_n 0 {vcm_level - 0.3}
 RSP electrode_p inp 100k
 RSN electrode_n inn 100k
 
-XDUT inp inn outp outn vcm ibias settle_n vdd 0 channel
+XDUT inp inn outp outn vcm ibias settle_n hp_mode vdd 0 channel
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

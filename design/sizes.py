@@ -106,10 +106,33 @@ TARGETS = [
      "parks the replica high so each settle pulse starts with vsettle low"),
 
     # pseudo_res
-    ("pseudo_res", "Xstack_a", "pfet_01v8", 2, None, None, 0.42,
-     "minimum W keeps the zero-bias drain junction that dominates R small"),
-    ("pseudo_res", "Xstack_b", "pfet_01v8", 2, None, None, 0.42, "mirror image of Xstack_a"),
+    ("pseudo_res", "XMA", "pfet_01v8", 16, None, None, 0.42,
+     "longest bin that passes the model check at ss, least junction on the OTA input"),
+    ("pseudo_res", "XMB", "pfet_01v8", 16, None, None, 0.42, "twin of XMA, so the current is odd"),
     ("pseudo_res", "Xsettle", "pfet_01v8", 1, None, None, 0.42, "unit of the settle replica in the bias"),
+    *[("pseudo_res", f"XD{stage}{side}{unit}", "pfet_01v8", 8, None, None, 0.42,
+       "gate loop diode, the element's W bin so the loop tracks it")
+      for stage in (1, 3) for side in "ab" for unit in range(1, 11)],
+    *[("pseudo_res", f"XM2{side}{unit}", "pfet_01v8", 8, None, None, 0.42, "gate loop follower, weak inversion at 1 nA")
+      for side in "ab" for unit in range(1, 5)],
+    *[("pseudo_res", f"XI1{side}", "nfet_01v8", 16, None, None, 0.42, "unit of the vel_n1 diode") for side in "ab"],
+    *[("pseudo_res", f"XI2{side}", "pfet_01v8", 8, None, None, 1, "unit of the vel_p diode") for side in "ab"],
+    *[("pseudo_res", f"XI3{side}{unit}", "nfet_01v8", 16, None, None, 0.42, "series unit of the vel_n3 diode")
+      for side in "ab" for unit in range(1, 5)],
+
+    # element_bias
+    ("element_bias", "XMREF", "nfet_01v8", 16, None, 60e-9, 0.42, "about 60 nA, a 1/17 copy of ibias"),
+    *[("element_bias", f"XPD{unit}", "pfet_01v8", 8, None, None, 1, "vel_p diode unit, 4 nA") for unit in range(1, 16)],
+    ("element_bias", "XINVN", "nfet_01v8", 0.15, None, None, 0.42, "hp_mode inverter, logic only"),
+    ("element_bias", "XINVP", "pfet_01v8", 0.15, None, None, 0.42, "hp_mode inverter, logic only"),
+    ("element_bias", "XPMON", "pfet_01v8", 8, None, None, 1, "monitoring reference, one vel_p unit"),
+    ("element_bias", "XSMON", "pfet_01v8", 2, None, None, 0.42, "long switch, its leakage far under 0.4 nA"),
+    *[("element_bias", f"XPDG{unit}", "pfet_01v8", 8, None, None, 1, "diagnostic reference, series vel_p unit")
+      for unit in range(1, 16)],
+    ("element_bias", "XSDIAG", "pfet_01v8", 2, None, None, 0.42, "long switch, as XSMON"),
+    *[("element_bias", f"XN1D{unit}", "nfet_01v8", 16, None, None, 0.42, "vel_n1 diode unit") for unit in range(1, 11)],
+    ("element_bias", "XP3", "pfet_01v8", 8, None, None, 1, "vel_p unit feeding the vel_n3 diode"),
+    *[("element_bias", f"XN3D{unit}", "nfet_01v8", 16, None, None, 0.42, "vel_n3 diode unit") for unit in range(1, 11)],
 ]
 
 

@@ -352,3 +352,59 @@ Cold operating-point rows, three attempts
    interferer attempts moved the floor but never under it. LR-5 shows that no element can lift
    the cold inputs off rounding and still keep f_HP at ff_hot under 1 Hz. The best figures are
    -22.1 mV for input_cm_cmrr (CI) and a gmin_shift of 25.4 % at fs_cold_low (crossings).
+
+Feedback element held by a bias current
+---------------------------------------
+
+Failures met while replacing the leakage pseudo-resistor by the bias-set element of
+ip/pseudo_res.spice (two pfet_01v8 in series, each gate a translinear loop below its own outer
+terminal) with its bias in ip/element_bias.spice. Unless named otherwise, the figures come from
+scratch ngspice runs of one element with its bias at the five CI corners and four crossings (ss
+and sf at 1.62 V and 70 °C, ff and fs at 1.62 V and 0 °C), with the well held on a by an ideal
+source, outside CI. The two sections above on the 150 mV interferer and on the cold operating
+point describe the pseudo-resistor that this element replaced.
+
+Element device at L = 20 µm
+   pfet_01v8 at W = 0.42 µm and L = 20 µm stops ngspice at every ss corner: the bin that it falls
+   in has a negative Pclm there, which the BSIM4 parameter check refuses. The element devices are
+   L = 16 µm, the longest length that passes at every corner.
+
+pfet_01v8_lvt element
+   The low-VT device was set aside before any netlist. Its Vth mismatch is 10.89 mV·µm against
+   5.856 mV·µm for pfet_01v8, and at 70 °C it conducts the element's 60 to 80 fA with its gate
+   at or above its source, where no diode-connected replica can sit.
+
+One replica diode
+   A diode replica at the element's current density would carry 15 pA in the monitoring band and
+   1.5 pA in the diagnostic one, where the drain junctions of a wide replica leak several pA at
+   70 °C. Each gate is instead set by a loop of three stages (a diode down from the terminal, a
+   follower up, a diode down to the gate), whose current density ratio puts the element's density
+   far under each stage's own. The stages carry 0.04 to 4 nA.
+
+Gate loops in other width bins
+   With the loop's diodes at W = 40 µm and its followers at W = 4 µm, the element (W = 0.42 µm)
+   tracked the loop at the CI corners but not at the crossings: G ran from 0.13 pS (ss, 70 °C)
+   to 1.07 pS (fs, 0 °C), a factor of 8. The kit models each width bin with its own parameters,
+   and the narrow bin moves differently over process. Every loop device is now W = 0.42 µm at
+   L = 8 µm (the same bin as the element), repeated where more current is needed, and G spans
+   1.5 to 1 over all nine.
+
+Band switch leakage
+   The two switches that pick the diagnostic or monitoring reference were minimum length. The
+   one that is off leaked 1.17 nA at ff, 70 °C, three times the 0.39 nA diagnostic reference, so
+   the diagnostic f_HP read 0.12 and 0.14 Hz at the hot corners with a fast NMOS. At L = 2 µm
+   the off switch leaks 0.45 fA there.
+
+Ten units for a tenth
+   The diagnostic reference was a stack of ten series units of the monitoring one, and carried
+   1/6.9 of it, since only the bottom unit sees the drain voltage. Fifteen units give 1/9.3 to
+   1/9.6, and the band switch scales the reference by ten. The element's G moves by 17 to 19
+   times for that factor, because the loop's diode has a larger slope factor than the element at
+   zero bias. Both bands sit inside their windows with it.
+
+Follower stand-in at 1 kΩ
+   While the well followers were designed, a behavioural stand-in with a 1 kΩ output drove the
+   wells in scratch runs. closed_loop then read 39.965, 39.971 or 39.985 dB from one operating
+   point depending on the solver's pivot settings, since the 1 mS source beside femtosiemens
+   nodes left the AC matrix badly conditioned. At 1 MΩ the three starts agreed. No stand-in is
+   in the product.

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from standin import BenchError, run
+from standin import BenchError, figures, run, simulate
 
 TWO_PI = 2 * math.pi
 DEFAULT_GMIN = 1e-12
@@ -28,12 +28,27 @@ def band_edges(level, gain, high_pass, low_pass):
 BAND_CASES = ["kit_standins", "band_channel"]
 BAND_FIGURES = ["midband_db", "f_hp_hz", "f_lp_hz", "f_hp_low_gmin_hz", "gmin_shift_pct", "input_cm_error_mv",
                 "input_cm_error_low_gmin_mv"]
+BANDS = ("monitoring", "diagnostic")
 
 
-def band(gain=100, high_pass=0.5, low_pass=1000, leak=0, shift=0, alive=1, cases=BAND_CASES):
-    params = {"standin_gain": gain, "standin_hp_hz": high_pass, "standin_lp_hz": low_pass, "standin_leak": leak,
-              "standin_shift": shift, "standin_alive": alive}
-    return run("band", cases, BAND_FIGURES, params)
+def band(gain=100, high_pass=0.5, low_pass=1000, leak=0, shift=0, alive=1, diagnostic=0.02, cases=BAND_CASES):
+    """Each figure of the band bench as {name: [monitoring value, diagnostic value]}, and each band's
+    own corner under its name."""
+    params = {"standin_gain": gain, "standin_hp_hz": high_pass, "standin_hp_diag_hz": diagnostic,
+              "standin_lp_hz": low_pass, "standin_leak": leak, "standin_shift": shift, "standin_alive": alive}
+    found = figures(simulate("band", cases, params))
+    result = {}
+    for name in BAND_FIGURES:
+        values = found.get(name, [])
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"band: {name} printed as {values}, not once for each band")
+        result[name] = values
+    for name in BANDS:
+        values = found.get(f"f_hp_{name}_hz", [])
+        if len(values) != 1:
+            raise BenchError(f"band: f_hp_{name}_hz printed as {values}")
+        result[f"f_hp_{name}_hz"] = values[0]
+    return result
 
 
 def band_expected(gain, high_pass, low_pass, leak):
@@ -48,35 +63,39 @@ def band_expected(gain, high_pass, low_pass, leak):
             "f_hp_low_gmin_hz": f_hp_low_gmin, "gmin_shift_pct": 100 * abs(f_hp_low_gmin - f_hp) / f_hp}
 
 
-@pytest.mark.parametrize("gain, high_pass, low_pass, leak", [
-    (100, 0.5, 1000, 0.314),
-    (50, 2, 20000, 0),
-    (200, 0.05, 300, -0.1),
+@pytest.mark.parametrize("gain, high_pass, diagnostic, low_pass, leak", [
+    (100, 0.5, 0.02, 1000, 0.314),
+    (50, 2, 0.2, 20000, 0),
+    (200, 0.05, 0.3, 300, -0.1),
 ])
-def test_band_known_answer(gain, high_pass, low_pass, leak):
-    found = band(gain, high_pass, low_pass, leak)
-    expected = band_expected(gain, high_pass, low_pass, leak)
-
-    assert found["midband_db"] == pytest.approx(expected["midband_db"], abs=1e-3)
-    for name in ("f_hp_hz", "f_lp_hz", "f_hp_low_gmin_hz"):
-        assert found[name] == pytest.approx(expected[name], rel=1e-3), name
-    assert found["gmin_shift_pct"] == pytest.approx(expected["gmin_shift_pct"], abs=0.05)
+def test_band_known_answer(gain, high_pass, diagnostic, low_pass, leak):
+    found = band(gain, high_pass, low_pass, leak, diagnostic=diagnostic)
+    for index, pole in enumerate((high_pass, diagnostic)):
+        expected = band_expected(gain, pole, low_pass, leak)
+        assert found["midband_db"][index] == pytest.approx(expected["midband_db"], abs=1e-3)
+        for name in ("f_hp_hz", "f_lp_hz", "f_hp_low_gmin_hz"):
+            assert found[name][index] == pytest.approx(expected[name], rel=1e-3), (name, index)
+        assert found["gmin_shift_pct"][index] == pytest.approx(expected["gmin_shift_pct"], abs=0.05)
+    assert found["f_hp_monitoring_hz"] == found["f_hp_hz"][0]
+    assert found["f_hp_diagnostic_hz"] == found["f_hp_hz"][1]
 
 
 @pytest.mark.parametrize("leak", [0.314, -0.314])
 def test_band_gmin_shift_either_way(leak):
     # the leak adds +-0.05 Hz to the 0.5 Hz pole at the default gmin and almost nothing at the low one
-    found = band(leak=leak)
+    found = band(leak=leak, diagnostic=0.5)
     expected = band_expected(100, 0.5, 1000, leak)
-    assert (found["f_hp_low_gmin_hz"] - found["f_hp_hz"]) * leak < 0
-    assert found["gmin_shift_pct"] == pytest.approx(expected["gmin_shift_pct"], abs=0.05)
+    for index in range(2):
+        assert (found["f_hp_low_gmin_hz"][index] - found["f_hp_hz"][index]) * leak < 0
+        assert found["gmin_shift_pct"][index] == pytest.approx(expected["gmin_shift_pct"], abs=0.05)
 
 
 @pytest.mark.parametrize("shift", [0.003, -0.012])
 def test_band_input_common_mode_error_has_its_sign(shift):
     found = band(shift=shift)
-    assert found["input_cm_error_mv"] == pytest.approx(1000 * shift, abs=1e-6)
-    assert found["input_cm_error_low_gmin_mv"] == pytest.approx(1000 * shift, abs=1e-6)
+    for index in range(2):
+        assert found["input_cm_error_mv"][index] == pytest.approx(1000 * shift, abs=1e-6)
+        assert found["input_cm_error_low_gmin_mv"][index] == pytest.approx(1000 * shift, abs=1e-6)
 
 
 def test_band_dead_output_fails():
@@ -87,6 +106,12 @@ def test_band_dead_output_fails():
 def test_band_missing_channel_fails():
     with pytest.raises(BenchError):
         band(cases=["kit_standins"])
+
+
+@pytest.mark.parametrize("diagnostic", [1e-10, 1e8])
+def test_band_diagnostic_edge_outside_the_sweep_fails(diagnostic):
+    with pytest.raises(BenchError):
+        band(diagnostic=diagnostic)
 
 
 @pytest.mark.parametrize("high_pass, low_pass", [(1e-10, 1000), (0.5, 1e8)])

@@ -1,8 +1,9 @@
 * Ideal channel for the band bench: gain standin_gain between a high-pass pole at standin_hp_hz
+* (standin_hp_diag_hz with hp_mode low)
 * and a low-pass pole at standin_lp_hz, inputs standin_shift above vcm, and a leak of standin_leak
 * times gmin on the high-pass node, so that lowering gmin moves the high-pass pole by a known step
 
-.subckt channel inp inn outp outn vcm ibias settle_n vdd vss
+.subckt channel inp inn outp outn vcm ibias settle_n hp_mode vdd vss
 RIB ibias vss 1meg
 BIP in_p 0 v = v(vcm) + {standin_shift}
 BIN in_n 0 v = v(vcm) + {standin_shift}
@@ -10,7 +11,7 @@ BIN in_n 0 v = v(vcm) + {standin_shift}
 * high pass
 EDRIVE drive 0 inp inn 1
 CHP drive hp 1p
-RHP hp 0 {1 / (6.283185307179586 * 1e-12 * standin_hp_hz)}
+BHP hp 0 i = v(hp) * 6.283185307179586e-12 * (v(hp_mode) > v(vdd) / 2 ? {standin_hp_hz} : {standin_hp_diag_hz})
 
 * gmin leak
 * A junction held 1 V in reverse conducts gmin alone, so FSENSE mirrors standin_leak times the

@@ -2,7 +2,7 @@
 * between in_p, in_n and the outputs, closed-loop gain standin_gain (1 + standin_slope start_shift),
 * and no output at all with standin_alive = 0
 
-.subckt channel inp inn outp outn vcm ibias settle_n vdd vss
+.subckt channel inp inn outp outn vcm ibias settle_n hp_mode vdd vss
 RIB ibias vss 1meg
 EIP in_p vcm inp inn {0.5 / (standin_ota / standin_gain)}
 EIN in_n vcm inn inp {0.5 / (standin_ota / standin_gain)}

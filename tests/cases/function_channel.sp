@@ -2,7 +2,7 @@
 * and a low-pass pole at standin_lp_hz, an output common mode standin_cm_mv above vcm that follows
 * the electrodes' common mode by standin_cm_gain, and inputs standin_shift above vcm
 
-.subckt channel inp inn outp outn vcm ibias settle_n vdd vss
+.subckt channel inp inn outp outn vcm ibias settle_n hp_mode vdd vss
 RIB ibias vss 1meg
 BIP in_p 0 v = v(vcm) + {standin_shift}
 BIN in_n 0 v = v(vcm) + {standin_shift}

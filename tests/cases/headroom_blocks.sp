@@ -115,18 +115,21 @@ VREFP vref_p vss 1.46
 VSETTLE vsettle vss 0
 .ends
 
-.subckt pseudo_res a b vsettle
+.subckt pseudo_res a b well vsettle vel_p vel_n1 vel_n3 vdd vss
 VSHIFT a mid {standin_shift_mv / 1000}
 RPSEUDO mid b 1g
 .ends
 
-.subckt channel inp inn outp outn vcm ibias settle_n vdd vss
+.subckt channel inp inn outp outn vcm ibias settle_n hp_mode vdd vss
 CINP in_p inp 60p
 CINN in_n inn 60p
 CFP in_p outn 0.6p
 CFN in_n outp 0.6p
-XRFP in_p outn vsettle pseudo_res
-XRFN in_n outp vsettle pseudo_res
+XRFP in_p outn well_p vsettle vel_p vel_n1 vel_n3 vdd vss pseudo_res
+XRFN in_n outp well_n vsettle vel_p vel_n1 vel_n3 vdd vss pseudo_res
+XFWP in_p well_p vb_bn vdd vss well_follower
+XFWN in_n well_n vb_bn vdd vss well_follower
+XEB ibias hp_mode vel_p vel_n1 vel_n3 vdd vss element_bias
 
 XOTA in_p in_n outp outn sn_p sn_n sp_p sp_n gn_p gn_n gp_p gp_n vload vcmfb vtail vdd vss ota place=0
 XBNP sn_p vref_n gn_p vb_bp vdd vss booster_p place=0
@@ -135,4 +138,14 @@ XBPP sp_p vref_p gp_p vb_bn vdd vss booster_n place=0
 XBPN sp_n vref_p gp_n vb_bn vdd vss booster_n place=0
 XCMFB outp outn vcm vcmfb vb_cm vdd vss cmfb place=0
 XBIAS ibias vcm in_p in_n settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd vss bias
+.ends
+
+.subckt element_bias ibias hp_mode vel_p vel_n1 vel_n3 vdd vss
+RELP vel_p vss 1meg
+RELN1 vel_n1 vss 1meg
+RELN3 vel_n3 vss 1meg
+.ends
+
+.subckt well_follower in out vbias vdd vss
+EFOLLOW out vss in vss 1
 .ends

@@ -52,10 +52,20 @@ RREFN vref_n vss 1meg
 RREFP vref_p vdd 1meg
 .ends
 
-.subckt pseudo_res a b vsettle
+.subckt pseudo_res a b well vsettle vel_p vel_n1 vel_n3 vdd vss
 R1 a b 1g
 .ends
 
 * the input array is left open, so the electrodes take no part in the loops
 .subckt cin_array top bottom
+.ends
+
+.subckt element_bias ibias hp_mode vel_p vel_n1 vel_n3 vdd vss
+RELP vel_p vss 1meg
+RELN1 vel_n1 vss 1meg
+RELN3 vel_n3 vss 1meg
+.ends
+
+.subckt well_follower in out vbias vdd vss
+EFOLLOW out vss in vss 1
 .ends

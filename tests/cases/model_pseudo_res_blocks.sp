@@ -7,9 +7,19 @@ RIB ibias vss 1meg
 ESETTLE vsettle vss vdd vss 1
 .ends
 
-.subckt pseudo_res a b vsettle
+.subckt pseudo_res a b well vsettle vel_p vel_n1 vel_n3 vdd vss
 R1 a b {standin_ohms}
 C1 a b {standin_cab}
 C2 a 0 {standin_ca}
 RGATE vsettle 0 1g noisy=0
+.ends
+
+.subckt element_bias ibias hp_mode vel_p vel_n1 vel_n3 vdd vss
+RELP vel_p vss 1meg
+RELN1 vel_n1 vss 1meg
+RELN3 vel_n3 vss 1meg
+.ends
+
+.subckt well_follower in out vbias vdd vss
+EFOLLOW out vss in vss 1
 .ends

@@ -3,7 +3,7 @@
 * mode), each through a high-pass that only recovers while settle_n is low, with time constants
 * standin_cm_ms and standin_dm_ms. The OTA inputs sit standin_shift above the outputs.
 
-.subckt channel inp inn outp outn vcm ibias settle_n vdd vss
+.subckt channel inp inn outp outn vcm ibias settle_n hp_mode vdd vss
 RIB ibias vss 1meg
 EVS vsettle vss settle_n vss 1
 

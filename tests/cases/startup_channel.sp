@@ -3,7 +3,7 @@
 * while settle_n is low and decays with standin_dm_ms after release, to standin_dm_final. The OTA
 * inputs sit standin_shift above the outputs.
 
-.subckt channel inp inn outp outn vcm ibias settle_n vdd vss
+.subckt channel inp inn outp outn vcm ibias settle_n hp_mode vdd vss
 RIB ibias vss 1meg
 EVS vsettle vss settle_n vss 1
 

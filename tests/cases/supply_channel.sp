@@ -1,7 +1,7 @@
 * Ideal channel for the supply bench: standin_idd_ua from vdd, and a start-up current
 * standin_start_ua that decays with a time constant of standin_start_ms
 
-.subckt channel inp inn outp outn vcm ibias settle_n vdd vss
+.subckt channel inp inn outp outn vcm ibias settle_n hp_mode vdd vss
 RIB ibias vss 1meg
 BIP in_p 0 v = v(vcm) + {standin_shift}
 BIN in_n 0 v = v(vcm) + {standin_shift}
