@@ -10,6 +10,7 @@ VSETTLE settle_n 0 {vdd}
 
 * band: hp_mode high for the monitoring band, low for the diagnostic band
 .param monitoring=1
+.csparam monitoring_band={monitoring}
 VHP hp_drive 0 {monitoring * vdd}
 RHP hp_drive hp_mode 10k
 
@@ -47,26 +48,29 @@ meas ac cap_ratio_10hz find cap_ratio at=10
 let cin_cf_ratio_error_pct = 100 * (cap_ratio_10hz / 100 - 1)
 print cin_cf_ratio_error_pct
 
-* again from operating points started 30 mV above and below the output common mode
-set gain_least = "$&gain_10hz_db"
-set gain_most = "$&gain_10hz_db"
-foreach shift 0.03 -0.03
-  alterparam start_shift = $shift
-  reset
-  op
-  let start_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
-  echo "closed_loop start $shift input_cm_error_mv $&start_error_mv"
-  ac dec 10 1 100
-  let gain_again_db = db(v(outp) - v(outn))
-  meas ac gain_again_10hz_db find gain_again_db at=10
-  if gain_again_10hz_db < $gain_least
-    set gain_least = "$&gain_again_10hz_db"
+* again from operating points started 30 mV above and below the output common mode, in the
+* monitoring band alone, where the start rows judge it
+if monitoring_band > 0.5
+  set gain_least = "$&gain_10hz_db"
+  set gain_most = "$&gain_10hz_db"
+  foreach shift 0.03 -0.03
+    alterparam start_shift = $shift
+    reset
+    op
+    let start_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
+    echo "closed_loop start $shift input_cm_error_mv $&start_error_mv"
+    ac dec 10 1 100
+    let gain_again_db = db(v(outp) - v(outn))
+    meas ac gain_again_10hz_db find gain_again_db at=10
+    if gain_again_10hz_db < $gain_least
+      set gain_least = "$&gain_again_10hz_db"
+    end
+    if gain_again_10hz_db > $gain_most
+      set gain_most = "$&gain_again_10hz_db"
+    end
   end
-  if gain_again_10hz_db > $gain_most
-    set gain_most = "$&gain_again_10hz_db"
-  end
+  let gain_start_spread_db = $gain_most - $gain_least
+  print gain_start_spread_db
 end
-let gain_start_spread_db = $gain_most - $gain_least
-print gain_start_spread_db
 .endc
 .end

@@ -10,6 +10,7 @@ VSETTLE settle_n 0 {vdd}
 
 * band: hp_mode high for the monitoring band, low for the diagnostic band
 .param monitoring=1
+.csparam monitoring_band={monitoring}
 VHP hp_drive 0 {monitoring * vdd}
 RHP hp_drive hp_mode 10k
 
@@ -40,33 +41,36 @@ let common_gain = mag(v(outp) - v(outn)) / mag((v(electrode_p) + v(electrode_n))
 let cmrr_50hz_db = db($differential / common_gain)
 print cmrr_50hz_db
 
-* again from operating points started 30 mV above and below the output common mode
-set cmrr_least = "$&cmrr_50hz_db"
-set cmrr_most = "$&cmrr_50hz_db"
-foreach shift 0.03 -0.03
-  alterparam start_shift = $shift
-  reset
-  op
-  let start_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
-  echo "cmrr start $shift input_cm_error_mv $&start_error_mv"
-  alter vinp ac = 0.5
-  alter vinn ac = -0.5
-  ac lin 1 50 50
-  let differential_gain = mag(v(outp) - v(outn)) / mag(v(electrode_p) - v(electrode_n))
-  set differential = "$&differential_gain"
-  alter vinp ac = 1
-  alter vinn ac = 1
-  ac lin 1 50 50
-  let common_gain = mag(v(outp) - v(outn)) / mag((v(electrode_p) + v(electrode_n)) / 2)
-  let cmrr_again_db = db($differential / common_gain)
-  if cmrr_again_db < $cmrr_least
-    set cmrr_least = "$&cmrr_again_db"
+* again from operating points started 30 mV above and below the output common mode, in the
+* monitoring band alone, where the start rows judge it
+if monitoring_band > 0.5
+  set cmrr_least = "$&cmrr_50hz_db"
+  set cmrr_most = "$&cmrr_50hz_db"
+  foreach shift 0.03 -0.03
+    alterparam start_shift = $shift
+    reset
+    op
+    let start_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
+    echo "cmrr start $shift input_cm_error_mv $&start_error_mv"
+    alter vinp ac = 0.5
+    alter vinn ac = -0.5
+    ac lin 1 50 50
+    let differential_gain = mag(v(outp) - v(outn)) / mag(v(electrode_p) - v(electrode_n))
+    set differential = "$&differential_gain"
+    alter vinp ac = 1
+    alter vinn ac = 1
+    ac lin 1 50 50
+    let common_gain = mag(v(outp) - v(outn)) / mag((v(electrode_p) + v(electrode_n)) / 2)
+    let cmrr_again_db = db($differential / common_gain)
+    if cmrr_again_db < $cmrr_least
+      set cmrr_least = "$&cmrr_again_db"
+    end
+    if cmrr_again_db > $cmrr_most
+      set cmrr_most = "$&cmrr_again_db"
+    end
   end
-  if cmrr_again_db > $cmrr_most
-    set cmrr_most = "$&cmrr_again_db"
-  end
+  let cmrr_start_spread_db = $cmrr_most - $cmrr_least
+  print cmrr_start_spread_db
 end
-let cmrr_start_spread_db = $cmrr_most - $cmrr_least
-print cmrr_start_spread_db
 .endc
 .end

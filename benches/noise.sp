@@ -10,6 +10,7 @@ VSETTLE settle_n 0 {vdd}
 
 * band: hp_mode high for the monitoring band, low for the diagnostic band
 .param monitoring=1
+.csparam monitoring_band={monitoring}
 VHP hp_drive 0 {monitoring * vdd}
 RHP hp_drive hp_mode 10k
 
@@ -33,25 +34,28 @@ noise v(outp, outn) vinp lin 500 0.5 250 1
 let noise_uvrms = 1e6 * inoise_total
 print noise_uvrms
 
-* again from operating points started 30 mV above and below the output common mode
-set noise_least = "$&noise_uvrms"
-set noise_most = "$&noise_uvrms"
-foreach shift 0.03 -0.03
-  alterparam start_shift = $shift
-  reset
-  op
-  let start_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
-  echo "noise start $shift input_cm_error_mv $&start_error_mv"
-  noise v(outp, outn) vinp lin 500 0.5 250 1
-  let noise_again_uvrms = 1e6 * inoise_total
-  if noise_again_uvrms < $noise_least
-    set noise_least = "$&noise_again_uvrms"
+* again from operating points started 30 mV above and below the output common mode, in the
+* monitoring band alone, where the start rows judge it
+if monitoring_band > 0.5
+  set noise_least = "$&noise_uvrms"
+  set noise_most = "$&noise_uvrms"
+  foreach shift 0.03 -0.03
+    alterparam start_shift = $shift
+    reset
+    op
+    let start_error_mv = 1000 * ((v(xdut.in_p) + v(xdut.in_n)) / 2 - (v(outp) + v(outn)) / 2)
+    echo "noise start $shift input_cm_error_mv $&start_error_mv"
+    noise v(outp, outn) vinp lin 500 0.5 250 1
+    let noise_again_uvrms = 1e6 * inoise_total
+    if noise_again_uvrms < $noise_least
+      set noise_least = "$&noise_again_uvrms"
+    end
+    if noise_again_uvrms > $noise_most
+      set noise_most = "$&noise_again_uvrms"
+    end
   end
-  if noise_again_uvrms > $noise_most
-    set noise_most = "$&noise_again_uvrms"
-  end
+  let noise_start_spread_pct = 100 * ($noise_most - $noise_least) / $noise_least
+  print noise_start_spread_pct
 end
-let noise_start_spread_pct = 100 * ($noise_most - $noise_least) / $noise_least
-print noise_start_spread_pct
 .endc
 .end

@@ -233,13 +233,38 @@ two lvt followers whose gates sit on the OTA inputs, so booster_p holds the inpu
 at a level that follows the inputs' common mode. That raised the worst CMRR sample at tt from 63.3
 to 77.3 dB.
 
-Each pseudo-resistor is two minimum pfet_01v8 (0.42/2 µm) in series, each with gate, source and
-well tied, so no junction on an OTA input is reverse-biased. A settle device (0.42/1 µm) bridges
-each pseudo-resistor. While settle_n is low, a replica of ten settle devices fed with one mirror
-unit of eight sets its gate, and the settle bench measures 35.8 to 55.5 MΩ over the corners. It is
-sized from its current in saturation, because with the inputs below the outputs the device has its
-source on the output side. With the input 150 mV under the output it still passes 1.13 nA at
-worst, which recovers 150 mV on 62 pF in 8.2 ms. While settle_n is high its gate is at VDD.
+Each feedback element is two pfet_01v8 of 0.42/16 µm in series, XMA from the OTA input a and
+XMB from the opposite output b, which meet at a node mid. Each device's gate is held a fixed Vsg
+below its own outer terminal by a loop of three stages referenced to that terminal: ten diodes
+down from it, four followers back up, and ten diodes down to the gate, all pfet_01v8 of 0.42/8 µm,
+in the element's own width bin, so that the loop tracks the element over process and temperature.
+The loop's Vsg puts the element's current density at the ratio of the three stages' densities, so
+its currents (0.04 to 4 nA) stay well above the junction leakage of its nodes at 70 °C while the
+element itself carries femtoamperes. In weak inversion each half conducts K(1 - exp(-v/UT)) from
+its own terminal, and the series pair gives K·tanh(v/2UT), which is odd in the voltage across it,
+so it neither rectifies nor makes even harmonics. Its small-signal conductance is G = K/2UT.
+
+XMA's n-well, the well of its first diodes and of the settle device are driven by a follower of
+the OTA input (ip/well_follower.spice), so no diffusion on the input sees a voltage across its
+junction other than the follower's offset, and the well's own junction to the substrate is fed by
+the follower instead of the input. XMA and the settle device share one diffusion on the input.
+XMB's well is on the output b. The follower is a two-stage amplifier at 360 nA with an nfet_01v8
+pair of 40/20 µm (800 µm², body on its tail in an isolated p-well, so the input capacitance is
+20 fF), cascodes and a degenerated pfet_01v8_lvt mirror that hold the two sides' drains equal,
+and Miller compensation with a nulling resistor.
+
+The loops' currents come from ip/element_bias.spice: a 60 nA copy of ibias into fifteen pfet
+units of 4 nA, which feed the second stage of every loop directly and two nfet diodes of ten units
+each. hp_mode picks the reference of the first diode's sinks: one pfet unit in the monitoring band
+or fifteen in series, a tenth of one, in the diagnostic band, each through a switch of 0.42/2 µm
+whose leakage when off stays far under the other path. The element's G moves by 17 to 19 times
+for that factor of ten, because the loop's diodes have a larger slope factor than the element at
+zero bias. The bias, the loops and the two followers draw 0.8 µA.
+
+A settle device (0.42/1 µm) bridges each element. While settle_n is low, a replica of ten settle
+devices fed with one mirror unit of eight sets its gate, and while settle_n is high its gate is at
+VDD. It is sized from its current in saturation, because with the inputs below the outputs the
+device has its source on the output side.
 
 Device sizes with their reasons are printed by ``make sizes`` and kept in design/sizes.csv, which a
 test holds equal to the netlists.

@@ -3,11 +3,12 @@
 .subckt pseudo_res a b well vsettle vel_p vel_n1 vel_n3 vdd vss
 
 * element
-XMA mid gate_a a well sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longest bin that passes the model check at ss, least junction on a
+* XMA and the settle device share one diffusion on a, so each carries half of its junction
+XMA mid gate_a a well sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.105 pd=1.42 ps=0.71 $ longest bin that passes the model check at ss
 XMB mid gate_b b b sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin of XMA, so the current is odd in v(a) - v(b)
 
 * settle device, in the driven well so that its drain junction on b reaches the follower and not a
-Xsettle b vsettle a well sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin of the replica copies in the bias
+Xsettle b vsettle a well sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.105 pd=1.42 ps=0.71 $ twin of the replica copies in the bias
 
 * gate of XMA: down one dense diode, up one follower, down one diode, so its Vsg matches
 * the element's current density times the ratio of the three densities

@@ -17,9 +17,17 @@ DECKS = ROOT / "model" / "decks"
 BENCHES = ROOT / "benches"
 TOP = ROOT / "ip" / "channel.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s+=\s+(\S+)\s*$")
-FAILURE = re.compile(r"\berror\b|\bfailed\b|no such|not found|singular|too small", re.IGNORECASE)
+FAILURE = re.compile(r"\berror\b|\bfailed\b|no such|not found|singular|too small|transient op", re.IGNORECASE)
+# Gmin stepping fails at the channel's operating point and source stepping then solves it, so that
+# warning alone passes. A transient operating point is the silent fallback of a failed one.
+STEPPING = re.compile(r"gmin stepping failed", re.IGNORECASE)
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 TIMEOUT_S = 900
+SWEEP_REACH_V = 0.25
+THD_CORNER = "ff_hot"
+THD_TONE_HZ = 10.0
+THD_PEAK_V = 3e-3
+PLAIN_NAMES = ("noise_uvrms", "noise_junction_uvrms", "pr_noise_ratio")
 
 
 class BenchFailure(Exception):
@@ -74,6 +82,11 @@ def figures(log):
     return found
 
 
+def failures(log):
+    """The lines of an ngspice log that mean a failed run."""
+    return [line for line in log.splitlines() if FAILURE.search(line) and not STEPPING.search(line)]
+
+
 def ngspice(name, folder, timeout=TIMEOUT_S):
     """Run NAME.sp in the folder, keep its log as NAME.log and return it, failing on an exit code
     or a failure line."""
@@ -86,22 +99,34 @@ def ngspice(name, folder, timeout=TIMEOUT_S):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise BenchFailure(f"{name}: ngspice exited with {done.returncode}")
-    failures = [line for line in log.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise BenchFailure(f"{name}: " + " | ".join(failures[:3]))
+    found = failures(log)
+    if found:
+        raise BenchFailure(f"{name}: " + " | ".join(found[:3]))
     return log
 
 
-def simulate(name, deck, folder, header, netlist, expect):
-    """Run one assembled deck in the folder and return the finite figures that it must print."""
-    (folder / f"{name}.sp").write_text(assemble(deck, header, netlist))
+def with_parameters(text, values):
+    """The deck's text with each named .param set to its value, failing unless the deck sets it once."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^(\.param\b[^\n]*\s){name}=\S+", re.MULTILINE | re.IGNORECASE)
+        text, count = pattern.subn(lambda match: f"{match.group(1)}{name}={value}", text)
+        if count != 1:
+            raise BenchFailure(f"the deck sets .param {name} {count} times, not once")
+    return text
+
+
+def simulate(name, deck, folder, header, netlist, expect, twice=(), parameters=None):
+    """Run one assembled deck in the folder and return the finite figures that it must print, once
+    each for expect and as [first, second] for twice."""
+    text = with_parameters(assemble(deck, header, netlist), parameters or {})
+    (folder / f"{name}.sp").write_text(text)
     found = figures(ngspice(name, folder))
     result = {}
-    for figure in expect:
+    for figure, times in [(figure, 1) for figure in expect] + [(figure, 2) for figure in twice]:
         values = found.get(figure, [])
-        if len(values) != 1 or not math.isfinite(values[0]):
-            raise BenchFailure(f"{name}: {figure} printed as {values}, not once and finite")
-        result[figure] = values[0]
+        if len(values) != times or not all(math.isfinite(value) for value in values):
+            raise BenchFailure(f"{name}: {figure} printed as {values}, not {times} times and finite")
+        result[figure] = values[0] if times == 1 else values
     return result
 
 
@@ -192,6 +217,48 @@ def fit(capacitors, pseudo_res, cp_ota, frequency, gain):
                           g_pr=1e-12 * pseudo_res["g_pr_ps"], frequency=frequency, ota_gain=gain)
 
 
+def element_sweep(folder, band, reach=SWEEP_REACH_V):
+    """One band's DC sweep of the element from its two halves, each from zero across outward:
+    the voltage across (V), rising, and the current from a to b (A)."""
+    halves = []
+    for half, sign in (("negative", -1), ("positive", 1)):
+        path = folder / f"pseudo_res_iv_{band}_{half}.txt"
+        rows = columns(path, 4)
+        across, current = rows[:, 1], rows[:, 3]
+        if abs(across[0]) > 1e-9 or np.any(sign * np.diff(across) <= 0) or sign * across[-1] < reach:
+            raise BenchFailure(f"{path.name}: not a sweep from 0 to {sign * reach:+g} V or beyond")
+        halves.append((across, current))
+    (negative, negative_current), (positive, positive_current) = halves
+    return (np.concatenate([negative[:0:-1], positive]),
+            np.concatenate([negative_current[:0:-1], positive_current]))
+
+
+def banded(name, band, plain=()):
+    """The figure's name with the band before its unit (f_hp_hz, f_hp_monitoring_hz); a name in
+    plain keeps the monitoring band unnamed, as locked rows read it."""
+    if band == "monitoring" and name in plain:
+        return name
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}_{band}_{unit}"
+
+
+def band_model(blocks, element, temp, noise_f, ota_density, simulated):
+    """One band's figures from the model: the high-pass corner, the input noise with the element's
+    noise from .noise and with its whole noise at zero bias, .noise's share of that, and the
+    element's linearity at full swing."""
+    whole = channel.element_current_density(blocks, temp, simulated)
+    return {
+        "g_pr_ps": 1e12 * blocks.g_pr,
+        "f_hp_hz": channel.corner(blocks, "low"),
+        "noise_uvrms": 1e6 * channel.rms(noise_f, channel.input_noise_density(noise_f, blocks, ota_density, simulated)),
+        "noise_junction_uvrms": 1e6 * channel.rms(noise_f, channel.input_noise_density(
+            noise_f, blocks, ota_density, whole)),
+        "pr_noise_ratio": float(np.sqrt(np.mean(simulated) / channel.junction_current_density(blocks, temp))),
+        "element_h3_ratio": float(channel.element_h3_ratio(element, blocks.cf)),
+        "element_rectified_ratio": float(channel.element_rectified_ratio(element)),
+    }
+
+
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -207,19 +274,22 @@ def main():
     (folder / ".spiceinit").write_text(SPICEINIT)
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     temp = float(env["SIGNOFF_TEMP"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
 
-    def run(name, deck, expect):
-        return simulate(name, deck, folder, header, netlist, expect)
+    def run(name, deck, expect, twice=(), parameters=None):
+        return simulate(name, deck, folder, header, netlist, expect, twice, parameters)
 
     # the top's capacitors at this corner (the netlist holds only the leaves)
     (folder / "top_capacitors.spice").write_text(top_capacitors(TOP, subcircuits(Path(netlist).read_text())))
     caps = run("capacitors", DECKS / "capacitors.sp", ["cin_pf", "cf_pf", "wire_pf"])
     cin, cf = 1e-12 * caps["cin_pf"], 1e-12 * caps["cf_pf"]
 
-    # one pseudo-resistor
-    pr = run("pseudo_res", DECKS / "pseudo_res.sp", ["g_pr_ps", "c_ab_ff", "c_a_ff"])
-    noise_rows = columns(folder / "pseudo_res_noise.txt", 2)
-    iv_rows = columns(folder / "pseudo_res_iv.txt", 4)
+    # one feedback element in each band, then its DC sweep at the bias block's operating point
+    element_names = [banded(name, band) for band in channel.BANDS for name in ("g_pr_ps", "c_ab_ff", "c_a_ff")]
+    pr = run("pseudo_res", DECKS / "pseudo_res.sp", element_names + ["ibias_v", "vsettle_v"])
+    (folder / "element_point.spice").write_text(
+        f".param ibias_level={pr['ibias_v']:.10e} vsettle_level={pr['vsettle_v']:.10e}\n")
+    run("pseudo_res_sweep", DECKS / "pseudo_res_sweep.sp", [])
 
     # the OTA, loaded as in the channel
     (folder / "parameters.spice").write_text(f".param feedback_load={cf * cin / (cin + cf):.6e}\n")
@@ -227,62 +297,87 @@ def main():
     frequency, (gain,) = complex_columns(folder / "ota_gain.txt", 1)
     cm_frequency, (cm_to_dm, cm_to_cm) = complex_columns(folder / "ota_cm.txt", 2)
     ota_noise_rows = columns(folder / "ota_noise.txt", 2)
-    blocks = fit(caps, pr, ota["cp_ota_pf"], frequency, gain)
-
-    # the model's figures
     noise_f = ota_noise_rows[:, 0]
     ota_density = ota_noise_rows[:, 1] ** 2
-    if not np.allclose(noise_rows[:, 0], noise_f):
-        raise BenchFailure("the OTA's and the pseudo-resistor's noise grids differ")
-    simulated_current = noise_rows[:, 1] ** 2
-    junction = channel.junction_current_density(blocks, temp)
-    model = {
-        "gain_10hz_db": float(channel.gain_db(10.0, blocks)),
-        "f_hp_hz": channel.corner(blocks, "low"),
-        "f_lp_hz": channel.corner(blocks, "high"),
-        "noise_uvrms": 1e6 * channel.rms(noise_f, channel.input_noise_density(
-            noise_f, blocks, ota_density, simulated_current)),
-        "noise_junction_uvrms": 1e6 * channel.rms(noise_f, channel.input_noise_density(
-            noise_f, blocks, ota_density, simulated_current + junction)),
-        "offset_mv": ota["offset_mv"],
-    }
 
-    # the transistors at the same corner
+    # the model in each band
+    bands = {}
+    for band in channel.BANDS:
+        element_figures = {name: pr[banded(name, band)] for name in ("g_pr_ps", "c_ab_ff", "c_a_ff")}
+        blocks = fit(caps, element_figures, ota["cp_ota_pf"], frequency, gain)
+        across, current = element_sweep(folder, band)
+        element = channel.Element(blocks.g_pr, across, current)
+        noise_rows = columns(folder / f"pseudo_res_noise_{band}.txt", 2)
+        if not np.allclose(noise_rows[:, 0], noise_f):
+            raise BenchFailure(f"the OTA's and the element's noise grids differ ({band})")
+        simulated = noise_rows[:, 1] ** 2
+        bands[band] = {"blocks": blocks, "element": element, "simulated": simulated, "figures": band_model(
+            blocks, element, temp, noise_f, ota_density, simulated)}
+    blocks = bands["monitoring"]["blocks"]
+    model = {"gain_10hz_db": float(channel.gain_db(10.0, blocks)), "f_lp_hz": channel.corner(blocks, "high"),
+             "offset_mv": ota["offset_mv"]}
+
+    # the transistors at the same corner, band in both bands and the rest in the monitoring band
     closed = run("closed_loop", BENCHES / "closed_loop.sp", ["gain_10hz_db"])
-    band = run("band", BENCHES / "band.sp", ["f_hp_hz", "f_lp_hz"])
+    band_run = run("band", BENCHES / "band.sp", [banded("f_hp_hz", band) for band in channel.BANDS], ["f_lp_hz"])
     noise = run("noise", BENCHES / "noise.sp", ["noise_uvrms"])
     offset = run("offset", BENCHES / "offset.sp", ["offset_mv"])
-    transistors = {"gain_10hz_db": closed["gain_10hz_db"], "f_hp_hz": band["f_hp_hz"],
-                   "f_lp_hz": band["f_lp_hz"], "noise_uvrms": noise["noise_uvrms"],
-                   "offset_mv": offset["offset_mv"]}
 
-    printed = {
-        "cin_pf": 1e12 * blocks.cin, "cf_pf": 1e12 * blocks.cf, "cp_pf": 1e12 * blocks.cp,
-        "g_pr_ps": 1e12 * blocks.g_pr, "gp_ota_ps": ota["gp_ota_ps"],
-        "ota_dc_gain_db": float(20 * np.log10(abs(gain[0]))), "beta": channel.beta(blocks),
-        **model,
-        "gain_10hz_transistors_db": transistors["gain_10hz_db"],
-        "f_hp_transistors_hz": transistors["f_hp_hz"],
-        "f_lp_transistors_hz": transistors["f_lp_hz"],
-        "noise_transistors_uvrms": transistors["noise_uvrms"],
-        "offset_transistors_mv": transistors["offset_mv"],
-        "gain_error_db": model["gain_10hz_db"] - transistors["gain_10hz_db"],
-        "pr_noise_fa": 1e15 * float(np.sqrt(np.mean(simulated_current))),
-        "pr_junction_fa": 1e15 * float(np.sqrt(junction)),
-    }
-    printed["pr_noise_ratio"] = printed["pr_noise_fa"] / printed["pr_junction_fa"]
+    printed = {"cin_pf": 1e12 * blocks.cin, "cf_pf": 1e12 * blocks.cf, "cp_pf": 1e12 * blocks.cp,
+               "gp_ota_ps": ota["gp_ota_ps"], "ota_dc_gain_db": float(20 * np.log10(abs(gain[0]))),
+               "beta": channel.beta(blocks), **model}
+    for band in channel.BANDS:
+        printed.update({banded(name, band, PLAIN_NAMES): value for name, value in bands[band]["figures"].items()})
+    printed.update({
+        "gain_10hz_transistors_db": closed["gain_10hz_db"],
+        **{banded("f_hp_transistors_hz", band): band_run[banded("f_hp_hz", band)] for band in channel.BANDS},
+        "f_lp_transistors_hz": band_run["f_lp_hz"][0],
+        "noise_transistors_uvrms": noise["noise_uvrms"],
+        "offset_transistors_mv": offset["offset_mv"],
+        "gain_error_db": model["gain_10hz_db"] - closed["gain_10hz_db"],
+    })
+
+    # Distortion at 70 C beside the thd bench, in each band, its inputs started at the model's DC
+    # balance. In the channel the element's current follows its DC sweep to 0.1 % at the third
+    # harmonic, but under the tone the CMFB lifts the outputs' common mode by about 11 mV, so the
+    # bench's window sits that far off the balance, which moves its THD by about 0.1 dB per mV. We
+    # therefore expect thd_model_error_monitoring_db within +-1.5 dB. In the diagnostic band the
+    # transistors' own harmonics near -95 dB add to the element's third near -88 dB, so there we
+    # expect +-6 dB, a factor of two 45 dB under the THD limit.
+    if corner == THD_CORNER:
+        for band, monitoring in zip(channel.BANDS, (1, 0)):
+            output, common_mode = channel.harmonic_balance(THD_TONE_HZ, THD_PEAK_V, bands[band]["blocks"],
+                                                           bands[band]["element"])
+            model_thd = channel.distortion_db(output)
+            thd = run(f"thd_{band}", BENCHES / "thd.sp", ["thd_db", "hd3_db", "gain_db", "input_cm_drift_mv"],
+                      parameters={"monitoring": monitoring, "start_offset": f"{common_mode:.6e}"})
+            printed.update({
+                banded("model_thd_db", band): model_thd,
+                banded("thd_transistors_db", band): thd["thd_db"],
+                banded("thd_model_error_db", band): model_thd - thd["thd_db"],
+                banded("thd_start_offset_mv", band): 1e3 * common_mode,
+                banded("thd_input_cm_drift_mv", band): thd["input_cm_drift_mv"],
+            })
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
 
     # parameters for the long records
-    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temp": temp, "printed": printed,
+    def band_record(band):
+        entry = bands[band]
+        return {"g_pr": entry["blocks"].g_pr, "cf": entry["blocks"].cf, "cp": entry["blocks"].cp,
+                "across": entry["element"].across.tolist(), "current": entry["element"].current.tolist(),
+                "noise_density": entry["simulated"].tolist()}
+
+    record = {"corner": corner, "temp": temp, "printed": printed,
               "cin": blocks.cin, "cf": blocks.cf, "cp": blocks.cp, "g_pr": blocks.g_pr, "cf_capacitor": cf,
               "frequency": frequency.tolist(), "ota_gain": [[v.real, v.imag] for v in gain],
               "cm_frequency": cm_frequency.tolist(),
               "cm_to_dm": [[v.real, v.imag] for v in cm_to_dm], "cm_to_cm": [[v.real, v.imag] for v in cm_to_cm],
               "noise_frequency": noise_f.tolist(), "ota_noise_density": ota_density.tolist(),
-              "pr_noise_density": simulated_current.tolist(),
-              "pr_across": iv_rows[:, 1].tolist(), "pr_current": iv_rows[:, 3].tolist()}
+              "pr_noise_density": bands["monitoring"]["simulated"].tolist(),
+              "pr_across": bands["monitoring"]["element"].across.tolist(),
+              "pr_current": bands["monitoring"]["element"].current.tolist(),
+              "bands": {band: band_record(band) for band in channel.BANDS}}
     (folder / "model.json").write_text(json.dumps(record))
 
 

@@ -1,12 +1,13 @@
 """Small-signal model of the channel at one corner, from its blocks' figures."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 BOLTZMANN = 1.380649e-23
+BANDS = ("monitoring", "diagnostic")
 
 
 @dataclass
@@ -32,6 +33,37 @@ class Blocks:
         return values if np.ndim(f) else values[0]
 
 
+@dataclass
+class Element:
+    """The feedback element in one band: its small-signal conductance (S) and its DC sweep, the
+    current from the OTA input side a to the output side b (A) against v(a) - v(b) (V)."""
+
+    conductance: float
+    across: np.ndarray
+    current: np.ndarray
+
+    def __post_init__(self):
+        self.across = np.asarray(self.across, dtype=float)
+        self.current = np.asarray(self.current, dtype=float)
+        if self.across.shape != self.current.shape or self.across.size < 2:
+            raise ValueError("the element's sweep needs as many currents as voltages, and two at least")
+        if np.any(np.diff(self.across) <= 0):
+            raise ValueError("the element's sweep must rise in voltage")
+
+    def __call__(self, v):
+        """I(v), interpolated in the sweep."""
+        v = np.asarray(v, dtype=float)
+        if v.min() < self.across[0] or v.max() > self.across[-1]:
+            raise ValueError(f"{v.min():.3f} to {v.max():.3f} V across the element leaves its sweep "
+                             f"({self.across[0]:.3f} to {self.across[-1]:.3f} V)")
+        return np.interp(v, self.across, self.current)
+
+
+def in_band(blocks, element):
+    """The blocks with the element's conductance across Cf."""
+    return replace(blocks, g_pr=element.conductance)
+
+
 def omega(f):
     return 2 * np.pi * np.asarray(f, dtype=float)
 
@@ -39,6 +71,12 @@ def omega(f):
 def input_impedance(f, blocks, rs=None):
     """Electrode resistance in series with Cin."""
     return (blocks.rs if rs is None else rs) + 1 / (1j * omega(f) * blocks.cin)
+
+
+def input_admittance(f, blocks):
+    """1 / Zin, which is zero at DC."""
+    jwc = 1j * omega(f) * blocks.cin
+    return jwc / (1 + jwc * blocks.rs)
 
 
 def feedback_admittance(f, blocks):
@@ -98,8 +136,15 @@ def current_noise_referral(f, blocks):
 
 
 def junction_current_density(blocks, temp_c):
-    """4kT G_pr, in A^2/Hz: the pseudo-resistor's noise at zero bias, which .noise leaves out."""
+    """4kT G_pr, in A^2/Hz: the whole current noise of the element at zero bias, where it is in
+    thermal equilibrium, its junctions' share included."""
     return 4 * BOLTZMANN * (temp_c + 273.15) * blocks.g_pr
+
+
+def element_current_density(blocks, temp_c, simulated):
+    """The element's current noise: .noise holds part of 4kT G_pr, the channels' noise as BSIM4
+    gives it and no junction noise, so the larger of the two counts at each frequency, never their sum."""
+    return np.maximum(simulated, junction_current_density(blocks, temp_c))
 
 
 def input_noise_density(f, blocks, ota_density, current_density):
@@ -188,3 +233,92 @@ def drift(blocks, across, current, rate_v_per_s, hours=1.0, limit=None):
         return (np.append(solution.t, solution.t_events[0][0]),
                 np.append(solution.y[0], solution.y_events[0][0][0]))
     return solution.t, solution.y[0]
+
+
+def element_spectrum(element, tone=0.15, interferer=0.05, samples=4000):
+    """The element's current over one common period (0.1 s) of the tone, 0.15 V at 10 Hz from the
+    output side, and the 50 mV, 50 Hz common-mode interferer on the input side: amplitudes at
+    multiples of 10 Hz, index k at 10 k Hz, with the signed average at index 0."""
+    phase = 2 * np.pi * np.arange(samples) / samples
+    spectrum = np.fft.rfft(element(tone * np.sin(phase) + interferer * np.sin(5 * phase))) / samples
+    amplitudes = 2 * np.abs(spectrum)
+    amplitudes[0] = spectrum[0].real
+    return amplitudes
+
+
+def element_h3_ratio(element, cf, f=10.0, tone=0.15, interferer=0.05):
+    """Third-harmonic current over 3 w Cf 1 % of the tone, the current that puts 1 % HD3 on the output."""
+    return element_spectrum(element, tone, interferer)[3] / (3 * omega(f) * cf * 0.01 * tone)
+
+
+def element_rectified_ratio(element, tone=0.15, interferer=0.05):
+    """Average current over 10 mV G, what 10 mV of DC across the element conducts."""
+    return abs(element_spectrum(element, tone, interferer)[0]) / (0.01 * element.conductance)
+
+
+def waveform(amplitudes, samples):
+    """One period sampled from complex peak amplitudes, index k at k times the fundamental."""
+    spectrum = np.zeros(samples // 2 + 1, dtype=complex)
+    spectrum[:len(amplitudes)] = np.asarray(amplitudes) * samples / 2
+    spectrum[0] = np.real(amplitudes[0]) * samples
+    spectrum[-1] = 0
+    return np.fft.irfft(spectrum, n=samples)
+
+
+def peaks(wave):
+    """Complex peak amplitudes of one sampled period, the average at index 0."""
+    spectrum = np.fft.rfft(wave) * 2 / len(wave)
+    spectrum[0] /= 2
+    spectrum[-1] = 0
+    return spectrum
+
+
+def harmonic_balance(f, amplitude, blocks, element, samples=1024, tolerance=1e-10, iterations=200):
+    """Harmonics of the differential output D for a differential input amplitude cos(w t), with the
+    element's DC sweep across each Cf, and the inputs' common mode above the outputs' (V).
+
+    The KCL of each half circuit at its OTA input x, at each harmonic k f:
+        Yin (v_in / 2 - x) = jw Cp x + jw Cf (x - out_opposite) + I_e
+    with x = D / (2A) and out_opposite = -D / 2, so the element sees u = D (1 + A) / (2A) on top of
+    the input common mode x_cm on one side, and -u on the other. The differential half carries
+    (I_e(x_cm + u) - I_e(x_cm - u)) / 2, and x_cm is where the two elements' average currents sum
+    to zero, since the inputs have no other DC path. With I_e = G u + I_nl,
+        D = (Yin v_in / 2 - I_nl) / L,   L = (Yin + jw Cp + (G + jw Cf)(1 + A)) / (2A),
+    which is iterated on the harmonics of I_nl; each pass shrinks the error by about G / |G + jw Cf|.
+    """
+    harmonic = np.arange(samples // 2 + 1)
+    fk = harmonic * f
+    a = blocks.ota(np.maximum(fk, blocks.frequency[0]))
+    w = omega(fk)
+    yin = input_admittance(fk, blocks)
+    loop = (yin + 1j * w * blocks.cp + (element.conductance + 1j * w * blocks.cf) * (1 + a)) / (2 * a)
+    across_per_output = (1 + a) / (2 * a)
+    drive = np.zeros(harmonic.size, dtype=complex)
+    drive[1] = yin[1] * amplitude / 2
+
+    output = drive / loop
+    for _ in range(iterations):
+        u = waveform(output * across_per_output, samples)
+        reach = np.max(np.abs(u))
+        low, high = element.across[0] + reach, element.across[-1] - reach
+        balance = lambda x: np.mean(element(x + u) + element(x - u))
+        if low >= high or balance(low) * balance(high) > 0:
+            raise ValueError(f"no DC balance of the inputs inside the element's sweep at {1e3 * reach:.1f} mV across")
+        common_mode = brentq(balance, low, high, xtol=1e-12)
+        nonlinear = peaks((element(common_mode + u) - element(common_mode - u)) / 2 - element.conductance * u)
+        updated = (drive - nonlinear) / loop
+        if np.max(np.abs(updated - output)) <= tolerance * abs(updated[1]):
+            return updated, common_mode
+        output = updated
+    raise RuntimeError(f"harmonic balance did not settle in {iterations} passes")
+
+
+def distortion_db(output, highest=5):
+    """Harmonics 2 to highest over the fundamental, in dB, as the thd bench counts them."""
+    return float(20 * np.log10(np.sqrt(np.sum(np.abs(output[2:highest + 1]) ** 2)) / abs(output[1])))
+
+
+def thd_db(f, amplitude, blocks, element, highest=5):
+    """The channel's THD at f for a differential input of amplitude peak, from the element's DC sweep."""
+    output, _ = harmonic_balance(f, amplitude, blocks, element)
+    return distortion_db(output, highest)

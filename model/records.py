@@ -1,4 +1,4 @@
-"""Long records of the channel from the model: electrode drift, electrode imbalance, gain spread.
+"""Long records of the channel from the model: linearity, electrode drift, electrode imbalance, gain spread.
 
 Reads the model bench's runs (model.json in each corner's run folder of
 `signoff sim signoff/channel.toml model`) and writes doc/records.csv.
@@ -23,6 +23,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold_low", "fs_hot_low"]
 
 SWING_V = 0.15
 DRIFT_MV_PER_HOUR = [1, 3, 10, 30, 100]
+TONE_HZ = 10.0
+AMPLITUDES_MV = [0.5, 1, 2, 3, 4, 5]
 IMBALANCE_KOHM = [0.1, 1, 3, 10, 30, 100]
 CHANNELS = 200
 
@@ -38,29 +40,51 @@ def load(corner, runs=RUNS):
     return record, blocks
 
 
-def drift_rows(corner, record, blocks):
+def band_models(record):
+    """Each band's blocks and element from a model bench's record."""
+    gain = np.array([complex(*pair) for pair in record["ota_gain"]])
+    models = {}
+    for band in channel.BANDS:
+        entry = record.get("bands", {}).get(band)
+        if entry is None:
+            raise ValueError(f"the {record.get('corner', '')} run has no {band} band; rerun the model bench")
+        blocks = channel.Blocks(cin=record["cin"], cf=entry["cf"], cp=entry["cp"], g_pr=entry["g_pr"],
+                                frequency=np.array(record["frequency"]), ota_gain=gain)
+        models[band] = (blocks, channel.Element(entry["g_pr"], entry["across"], entry["current"]))
+    return models
+
+
+def linearity_rows(corner, band, blocks, element):
+    """THD at 10 Hz against the differential input's peak, from the element's DC sweep."""
+    rows = []
+    for amplitude_mv in AMPLITUDES_MV:
+        value = channel.thd_db(TONE_HZ, 1e-3 * amplitude_mv, blocks, element)
+        rows.append(["linearity", corner, f"{band}, {amplitude_mv:g} mV", "thd_db", f"{value:.1f}",
+                     "10 Hz, peak differential input, harmonics 2 to 5 by harmonic balance"])
+    return rows
+
+
+def drift_rows(corner, band, blocks, element):
     """Each electrode drifts by half the differential rate, the two in opposite directions."""
-    across, current = np.array(record["pr_across"]), np.array(record["pr_current"])
     rows = []
     for rate_mv in DRIFT_MV_PER_HOUR:
         rate = 1e-3 * rate_mv / 2 / 3600
-        ends, left = [], []
+        peak, left = 0.0, []
         for sign in (1, -1):
-            t, u = channel.drift(blocks, across, current, sign * rate, limit=SWING_V)
+            t, u = channel.drift(blocks, element.across, element.current, sign * rate, limit=SWING_V)
             # the output is the OTA input less u, with the input at its virtual ground
-            ends.append(-u[-1])
+            peak = max(peak, float(np.max(np.abs(u))))
             left.append(t[-1] if abs(u[-1]) >= SWING_V * (1 - 1e-6) else None)
         within = all(time is None for time in left)
-        first_exit = min((time for time in left if time is not None), default=None)
-        rows.append([
-            "drift", corner, f"{rate_mv} mV/h", "output_end_mv", f"{1e3 * max(abs(e) for e in ends):.3g}",
-            "largest output excursion from the common mode after one hour",
-        ])
-        rows.append([
-            "drift", corner, f"{rate_mv} mV/h", "within_swing", "yes" if within else "no",
-            f"every output within +-{SWING_V} V for the hour" if within else
-            f"an output reaches {SWING_V} V after {first_exit / 60:.3g} min",
-        ])
+        minutes = 60.0 if within else min(time for time in left if time is not None) / 60
+        case = f"{band}, {rate_mv} mV/h"
+        rows.append(["drift", corner, case, "output_peak_mv", f"{1e3 * peak:.3g}",
+                     "largest output excursion from the common mode within the hour"])
+        rows.append(["drift", corner, case, "within_swing_min", f"{minutes:.3g}",
+                     f"every output within +-{SWING_V} V for the hour" if within else
+                     f"an output reaches {SWING_V} V after {minutes:.3g} min"])
+        rows.append(["drift", corner, case, "within_swing", "yes" if within else "no",
+                     "both drift directions"])
     return rows
 
 
@@ -75,7 +99,7 @@ def imbalance_rows(corner, record, blocks):
         sides = {"p": {"rs": blocks.rs + 1e3 * delta_kohm}}
         value = channel.cmrr_db(50.0, blocks, sides, cm_to_dm[at_50hz], cm_to_cm[at_50hz])
         rows.append(["imbalance", corner, f"{delta_kohm:g} kOhm", "cmrr_50hz_db", f"{value:.1f}",
-                     "electrode resistances 100 kOhm and 100 kOhm plus the imbalance, no mismatch"])
+                     "electrode resistances 100 kOhm and 100 kOhm plus the imbalance, no mismatch, monitoring band"])
     return rows
 
 
@@ -145,15 +169,18 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--channels", type=int, default=CHANNELS)
     parser.add_argument("--output", type=Path, default=OUTPUT)
+    parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the model bench's runs, one per corner")
     arguments = parser.parse_args()
 
     rows = []
     for corner in CORNERS:
-        record, blocks = load(corner)
-        rows += drift_rows(corner, record, blocks)
+        record, blocks = load(corner, arguments.runs)
+        for band, (band_blocks, element) in band_models(record).items():
+            rows += linearity_rows(corner, band, band_blocks, element)
+            rows += drift_rows(corner, band, band_blocks, element)
         rows += imbalance_rows(corner, record, blocks)
-    record, typical = load("tt")
-    rows += spread_rows(record, typical, RUNS / "tt", arguments.channels)
+    record, typical = load("tt", arguments.runs)
+    rows += spread_rows(record, typical, arguments.runs / "tt", arguments.channels)
 
     with arguments.output.open("w", newline="") as handle:
         handle.write("# Generated by model/records.py (make records) from the model bench's runs at each corner; not edited by hand\n")

@@ -35,35 +35,65 @@ def test_capacitors_missing_top_fails():
         run("capacitors", [], ["cin_pf"], folder=DECKS)
 
 
-def pseudo_res(workdir, ohms, cab=5e-15, ca=2e-15):
-    params = {"standin_ohms": ohms, "standin_cab": cab, "standin_ca": ca}
-    return run("pseudo_res", ["model_pseudo_res_blocks"], ["g_pr_ps", "c_ab_ff", "c_a_ff"], params,
+ELEMENT_FIGURES = [f"{name}_{band}_{unit}" for band in ("monitoring", "diagnostic")
+                   for name, unit in (("g_pr", "ps"), ("c_ab", "ff"), ("c_a", "ff"))]
+
+
+def pseudo_res(workdir, ohms, diagnostic_ohms, cab=5e-15, ca=2e-15):
+    params = {"standin_ohms": ohms, "standin_diagnostic_ohms": diagnostic_ohms, "standin_cab": cab, "standin_ca": ca}
+    return run("pseudo_res", ["model_pseudo_res_blocks"], ELEMENT_FIGURES + ["ibias_v", "vsettle_v"], params,
                folder=DECKS, workdir=workdir)
 
 
-@pytest.mark.parametrize("ohms, cab, ca", [(1e12, 5e-15, 2e-15), (4e11, 1e-15, 8e-15)])
-def test_pseudo_res_known_answer(tmp_path, ohms, cab, ca):
-    figures = pseudo_res(tmp_path, ohms, cab, ca)
-    assert figures["g_pr_ps"] == pytest.approx(1e12 / ohms, rel=1e-4)
-    assert figures["c_ab_ff"] == pytest.approx(1e15 * cab, rel=1e-4)
-    # a's capacitance to AC ground holds both capacitors
-    assert figures["c_a_ff"] == pytest.approx(1e15 * (cab + ca), rel=1e-4)
+@pytest.mark.parametrize("ohms, diagnostic_ohms, cab, ca", [(1e12, 2e13, 5e-15, 2e-15), (4e11, 1e13, 1e-15, 8e-15)])
+def test_pseudo_res_known_answer_in_each_band(tmp_path, ohms, diagnostic_ohms, cab, ca):
+    figures = pseudo_res(tmp_path, ohms, diagnostic_ohms, cab, ca)
+    for band, band_ohms in (("monitoring", ohms), ("diagnostic", diagnostic_ohms)):
+        assert figures[f"g_pr_{band}_ps"] == pytest.approx(1e12 / band_ohms, rel=1e-4)
+        assert figures[f"c_ab_{band}_ff"] == pytest.approx(1e15 * cab, rel=1e-4)
+        # a's capacitance to AC ground holds both capacitors
+        assert figures[f"c_a_{band}_ff"] == pytest.approx(1e15 * (cab + ca), rel=1e-4)
 
-    # short-circuit noise current of the resistor, 4kT/R at 27 C, on the whole grid
-    noise = bench.columns(tmp_path / "pseudo_res_noise.txt", 2)
-    assert noise[0, 0] == pytest.approx(0.5) and noise[-1, 0] == pytest.approx(250)
-    assert noise[:, 1] == pytest.approx(math.sqrt(4 * BOLTZMANN * KELVIN_27C / ohms), rel=1e-3)
+        # short-circuit noise current of the band's resistance, 4kT/R at 27 C, on the whole grid
+        noise = bench.columns(tmp_path / f"pseudo_res_noise_{band}.txt", 2)
+        assert noise[0, 0] == pytest.approx(0.5) and noise[-1, 0] == pytest.approx(250)
+        assert noise[:, 1] == pytest.approx(math.sqrt(4 * BOLTZMANN * KELVIN_27C / band_ohms), rel=1e-3)
 
-    # current from a to b, of the sign of the voltage across
-    iv = bench.columns(tmp_path / "pseudo_res_iv.txt", 4)
-    across, current = iv[:, 1], iv[:, 3]
-    assert across.min() == pytest.approx(-0.4) and across.max() == pytest.approx(0.4)
-    assert current == pytest.approx(across / ohms, rel=1e-6, abs=1e-24)
+    # the stand-in bias: 1 uA into 1 MOhm, and vsettle at vdd
+    assert figures["ibias_v"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["vsettle_v"] == pytest.approx(1.8, rel=1e-6)
 
 
 def test_pseudo_res_missing_device_fails(tmp_path):
     with pytest.raises(BenchError):
-        run("pseudo_res", [], ["g_pr_ps"], folder=DECKS, workdir=tmp_path)
+        run("pseudo_res", [], ["g_pr_monitoring_ps"], folder=DECKS, workdir=tmp_path)
+
+
+def sweep(workdir, ohms, diagnostic_ohms):
+    params = {"standin_ohms": ohms, "standin_diagnostic_ohms": diagnostic_ohms, "standin_cab": 1e-15,
+              "standin_ca": 1e-15, "ibias_level": 0.7, "vsettle_level": 1.8}
+    return run("pseudo_res_sweep", ["model_pseudo_res_blocks"], [], params, folder=DECKS, workdir=workdir)
+
+
+@pytest.mark.parametrize("ohms, diagnostic_ohms", [(1e12, 2e13), (3e12, 5e13)])
+def test_sweep_known_answer_in_each_band(tmp_path, ohms, diagnostic_ohms):
+    sweep(tmp_path, ohms, diagnostic_ohms)
+    for band, band_ohms in (("monitoring", ohms), ("diagnostic", diagnostic_ohms)):
+        # each half from zero across outward, in 1 mV steps
+        for half, end in (("positive", 0.4), ("negative", -0.4)):
+            rows = bench.columns(tmp_path / f"pseudo_res_iv_{band}_{half}.txt", 4)
+            assert rows[0, 1] == pytest.approx(0, abs=1e-12) and rows[-1, 1] == pytest.approx(end)
+            assert len(rows) == 401
+
+        # the current out of a is the current from a to b, of the sign of v(a) - v(b)
+        across, current = bench.element_sweep(tmp_path, band)
+        assert across[0] == pytest.approx(-0.4) and across[-1] == pytest.approx(0.4) and len(across) == 801
+        assert current == pytest.approx(across / band_ohms, rel=1e-6, abs=1e-24)
+
+
+def test_sweep_missing_element_fails(tmp_path):
+    with pytest.raises(BenchError):
+        run("pseudo_res_sweep", [], [], {"ibias_level": 0.7, "vsettle_level": 1.8}, folder=DECKS, workdir=tmp_path)
 
 
 OTA_FIGURES = ["offset_mv", "input_cm_error_mv", "cp_ota_pf", "gp_ota_ps"]

@@ -1,4 +1,4 @@
-* model pseudo_res: one feedback element in each band, its conductance, capacitances, noise and DC sweep
+* model pseudo_res: one feedback element in each band, its conductance, capacitances and noise, and the bias point for its DC sweep
 .include ../../ip/bias.spice
 .include ../../ip/pseudo_res.spice
 .include ../../ip/element_bias.spice
@@ -17,12 +17,12 @@ RHP hp_drive hp_mode 10k
 
 XBIAS ibias vcm vcm vcm settle_n vtail vload vb_bp vb_bn vb_cm vref_n vref_p vsettle vdd 0 bias
 
-* a is the OTA input side, b the output side. The well gets an ideal copy of a, as from the
-* follower in the channel, so that the gate loop's current, noise and capacitance stay out of a.
+* a is the OTA input side, b the output side, and every figure is the current out of a. The well
+* gets an ideal copy of a, as from the follower in the channel, so that the gate loop's current,
+* noise and capacitance stay out of a.
 VA a_drive 0 dc {vcm_level} ac 1
 VASENSE a_drive a 0
-VB b_sense 0 {vcm_level}
-VBSENSE b b_sense 0
+VB b 0 dc {vcm_level} ac 0
 EWELL well 0 a 0 1
 XEB ibias hp_mode vel_p vel_n1 vel_n3 vdd 0 element_bias
 XRES a b well vsettle vel_p vel_n1 vel_n3 vdd 0 pseudo_res
@@ -41,30 +41,47 @@ foreach band 1 0
   end
 
   op
-  ac lin 1 10 10
-  let transfer = i(vbsense)
-  let input = i(vasense)
-  let g_pr_{$name}_ps = 1e12 * real(transfer)
-  let c_ab_{$name}_ff = 1e15 * imag(transfer) / (2 * pi * 10)
-  let c_a_{$name}_ff = 1e15 * imag(input) / (2 * pi * 10)
-  print g_pr_{$name}_ps c_ab_{$name}_ff c_a_{$name}_ff
+  if $band = 1
+    let ibias_v = v(ibias)
+    let vsettle_v = v(vsettle)
+    print ibias_v vsettle_v
+  end
+
+* The conductance from b into a is read at 1 mHz, under every high-pass corner. At 10 Hz its
+* real part in the diagnostic band reads up to a third low at some operating points.
+  alter va acmag = 0
+  alter vb acmag = 1
+  ac lin 1 1m 1m
+  let g_pr_{$name}_ps = -1e12 * real(i(vasense))
+  print g_pr_{$name}_ps
 
   noise v(noise_out) va lin 500 0.5 250
   setplot previous
   wrdata pseudo_res_noise_{$name}.txt onoise_spectrum
 
-* The current out of a is femtoamperes, and a sweep that starts at one end of the range does not
-* converge at 0 C, so each half starts at the operating point and steps outward.
-  let above = vcm_level + 0.4
-  let below = vcm_level - 0.4
-  dc va $&vcm_level $&above 1m
-  let across = v(a) - v(b)
-  let current = i(vasense)
-  wrdata pseudo_res_iv_{$name}_above.txt across current
-  dc va $&vcm_level $&below -1m
-  let across = v(a) - v(b)
-  let current = i(vasense)
-  wrdata pseudo_res_iv_{$name}_below.txt across current
+* The capacitances at 10 Hz jump by a few fF with the sign of the microvolts across the devices
+* at the operating point, so each is the mean of b 1 mV above and 1 mV below a, two states that
+* the channel's output swings through.
+  set c_a_total = 0
+  set c_ab_total = 0
+  foreach shift 1e-3 -1e-3
+    let b_level = vcm_level + $shift
+    alter vb dc = $&b_level
+    op
+    alter va acmag = 1
+    alter vb acmag = 0
+    ac lin 1 10 10
+    let c_a_total = $c_a_total + 1e15 * imag(i(vasense)) / (2 * pi * 10)
+    set c_a_total = "$&c_a_total"
+    alter va acmag = 0
+    alter vb acmag = 1
+    ac lin 1 10 10
+    let c_ab_total = $c_ab_total - 1e15 * imag(i(vasense)) / (2 * pi * 10)
+    set c_ab_total = "$&c_ab_total"
+  end
+  let c_a_{$name}_ff = $c_a_total / 2
+  let c_ab_{$name}_ff = $c_ab_total / 2
+  print c_ab_{$name}_ff c_a_{$name}_ff
 end
 .endc
 .end

@@ -88,6 +88,7 @@ SIGNOFF PASS. The planted layout fault (a PMOS cascode's n-well on vdd) is caugh
 | vcm | in | Output common-mode reference, 0.9 V, drives gates only |
 | ibias | in | 1 µA reference current into the pin |
 | settle_n | in | Fast settle, active low, held low for 20 ms after power-up and after an overload |
+| hp_mode | in | High-pass band, static CMOS level: low for the diagnostic band (5 to 50 mHz), high for the monitoring band (0.2 to 0.53 Hz) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Using it
