@@ -408,3 +408,13 @@ Follower stand-in at 1 kΩ
    point depending on the solver's pivot settings, since the 1 mS source beside femtosiemens
    nodes left the AC matrix badly conditioned. At 1 MΩ the three starts agreed. No stand-in is
    in the product.
+
+Shared node between the two well followers
+   In the wells bench's 30 samples at ff_hot the two followers' offsets read -2.0 and +1.6 mV,
+   -0.9 and +0.5 mV and so on, always opposite, against 0.21 mV of sigma in the follower's own
+   bench, and the diagnostic band's element DC reached ±290 mV. The follower's Miller
+   compensation node was named null, which ngspice keeps as one global node across subcircuit
+   instances, so the two followers' nulling resistors were tied together and about 2.5 nA ran
+   from one first stage into the other. The node is now zn. In the same 30 samples the offsets
+   have 0.17 mV of sigma, and the element DC stays within ±0.45 mV (monitoring) and ±6.0 mV
+   (diagnostic) (``signoff sim`` of wells at ff_hot, schematic).

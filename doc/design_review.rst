@@ -221,3 +221,92 @@ The same review found the model's gain equation sound and put a 2x error in Cp o
 0.03 dB of gain at 10 Hz. With the parameters of the CI run's model bench, twice Cp moves the
 model's gain by 0.0001 dB at every corner and twice G_pr by 0.073 dB at ff_hot (nothing at 0 °C),
 so G_pr is the parameter that the model needs right, and its run at each corner supplies it.
+
+Review of the built channel and of the feedback element
+-------------------------------------------------------
+
+Runs outside the project on the channel with its leaves drawn found that the leakage
+pseudo-resistor limited the product, and a review of the plan for its replacement added five
+findings. The channel now carries the bias-set element of ip/pseudo_res.spice, whose gates are
+held by replica loops below their own terminals, its bias with the band switch
+(ip/element_bias.spice) and a follower for each input-side well (ip/well_follower.spice). The
+figures in the last column are from the CI run unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, present result
+   * - TR-1
+     - At 70 °C a 3 mV peak differential tone at 10 Hz gave HD3 of -33 to -34 dB and 39.79 to
+       39.84 dB of gain, and the inputs' common mode kept rising.
+     - loses linearity at 70 °C
+     - The element's conductance is set by a bias current, and its current is K·tanh(v/2UT),
+       odd in the voltage across it (AR-1, AR-4).
+     - thd at ff_hot in each band over five whole periods (rows thd_monitoring,
+       thd_diagnostic, thd_gain_*, thd_drift_*): THD_MON, THD_DIAG. The model's linearity
+       record (doc/records.csv) covers 0.5 to 5 mV at every corner in both bands, and its
+       figure at ff_hot is held to the bench's by thd_model_monitoring (±1.5 dB) and
+       thd_model_diagnostic (±6 dB).
+   * - TR-2
+     - The input-side n-wells leak to the substrate through a junction that neither the pfet
+       model nor the extraction makes: 42 fA for 15 µm² at 70 °C, which put f_HP at 0.98 to
+       1.12 Hz at ff_hot.
+     - blocks hp_corner on silicon
+     - Every input-side well is driven by a follower of its own input, so its junction to the
+       substrate draws from the follower.
+     - wells bench: the channel top with a ps2nw junction of 144 µm² and 80 µm on each
+       input-side well (the planned well of the element's input side), 30 samples at ff_hot in
+       each band. WELLS_RESULT
+   * - TR-3
+     - f_HP spanned 0.19 mHz to 0.75 Hz, neither ECG band, and 10 mV/h of electrode drift took
+       an output out of its swing in 25 min at 0 °C.
+     - no usable band over temperature
+     - Two bands selected by hp_mode: diagnostic 5 to 50 mHz, monitoring 0.2 to 0.53 Hz.
+     - band in both bands at every CI corner (hp_window_monitoring, hp_window_diagnostic, and
+       hp_corner for both): BAND_RESULT. Drift record in both bands: 10 mV/h stays inside the
+       swing for an hour at every corner (peak output 0.06 to 0.11 mV monitoring, 1.0 to
+       1.5 mV diagnostic; model, doc/records.csv).
+   * - AR-1
+     - The settle device's drain on the output sat in a well on the input: a zero-biased junction
+       of 1.62 pS across Cf at 70 °C, which no replica can subtract.
+     - blocks both bands at 70 °C
+     - The settle device now sits in the driven well with the element's input-side device, so
+       its junction on the output reaches the follower and not the input.
+     - band and thd at ff_hot as above; settle (SETTLE_RESULT), startup and overload in the CI
+       run, startup also in the diagnostic band (startup_diagnostic).
+   * - AR-2
+     - In the diagnostic band at 70 °C a driven well passes 1.62 pS times its follower's
+       offset, so the follower's 3σ offset must stay near 0.6 to 1 mV, and the two sides'
+       followers must match.
+     - blocks the diagnostic band at 70 °C
+     - Followers with an 800 µm² input pair a side, cascodes and a degenerated mirror; the
+       element's input-side device and the settle device share one diffusion on the input.
+     - follower_offset, 30 samples (FOLLOWER_RESULT). wells bench in the diagnostic band at
+       ff_hot: WELLS_DIAG_RESULT
+   * - AR-3
+     - A replica that set the element's well would need about 0.3 V between well and source,
+       and the input-side junction would then leak 64 fA.
+     - leakage budget at 70 °C
+     - The replica loops set the gates only. Every input-side well follows its input.
+     - wells bench as above.
+   * - AR-4
+     - A conductance rule of ±20 % is blind to rectification: a single pfet with a fixed gate
+       rectifies and walks the inputs 107 mV off the outputs.
+     - THD and input headroom
+     - The two halves are alike, each gate referenced to its own outer terminal, so the current
+       is odd. Rows from the element's DC sweep at every corner (model bench):
+       element_h3_* at most 1 and element_rectified_* at most 1.
+     - H3_RESULT. RECT_RESULT
+   * - AR-5
+     - The thd bench cannot reach a steady state, and both bands on every row with the faults
+       on closed_loop would take CI past 30 minutes.
+     - CI time and a reproducible THD
+     - thd runs at ff_hot in each band over a fixed window from the model's averaged balance;
+       the start rows and the faults stay in the monitoring band, and the diagnostic runs of
+       closed_loop, noise and cmrr skip the start reruns.
+     - CI_TIME_RESULT

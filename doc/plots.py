@@ -36,23 +36,29 @@ def read(bench, corner, name):
     return data[:, 0], data[:, 1]
 
 
-def closed_loop_response():
+def band_response():
     simulate("band")
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     for corner in CORNERS:
-        frequency, gain = read("band", corner, "band_gain.txt")
-        line, = axes.semilogx(frequency, gain, label=corner)
-        _, blocks = records.load(corner)
-        axes.semilogx(frequency, channel.gain_db(frequency, blocks), linestyle=":", color=line.get_color())
-    axes.set_xlim(1e-6, 1e7)
-    axes.set_ylim(0, 45)
+        record, _ = records.load(corner)
+        models = records.band_models(record)
+        colour = None
+        for band, style in (("monitoring", "-"), ("diagnostic", "--")):
+            frequency, gain = read("band", corner, f"band_gain_{band}.txt")
+            line, = axes.semilogx(frequency, gain, linestyle=style, color=colour,
+                                  label=f"{corner}, {band}")
+            colour = line.get_color()
+            blocks, _ = models[band]
+            axes.semilogx(frequency, channel.gain_db(frequency, blocks), linestyle=":", color=colour)
+    axes.set_xlim(1e-4, 1e6)
+    axes.set_ylim(10, 45)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title("Band bench (solid) and model (dotted), extracted leaves")
+    axes.set_title("Band bench in both bands (solid, dashed) and model (dotted)")
     axes.grid(True, which="major", alpha=0.4)
-    axes.legend()
+    axes.legend(fontsize=7, loc="lower center")
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "closed_loop_response.png")
+    figure.savefig(ROOT / "doc" / "band_response.png")
 
 
 def function_waveform():
@@ -76,10 +82,10 @@ def noise_spectrum():
         ota = channel.input_noise_density(f, blocks, np.array(record["ota_noise_density"]), 0 * f)
         simulated = channel.input_noise_density(f, blocks, 0 * f, np.array(record["pr_noise_density"]))
         junction = channel.input_noise_density(f, blocks, 0 * f, channel.junction_current_density(blocks, record["temp"]))
-        for density, label in ((ota, "OTA"), (simulated, "pseudo-res., .noise"), (junction, "junctions, 4kTG")):
+        for density, label in ((ota, "OTA"), (simulated, "element, .noise"), (junction, "element, 4kTG")):
             axes.loglog(f, 1e9 * np.sqrt(density), label=label)
-        axes.loglog(f, 1e9 * np.sqrt(ota + simulated + junction), "k--", label="total")
-        axes.set_title(f"{corner}, model from .noise")
+        axes.loglog(f, 1e9 * np.sqrt(ota + np.maximum(simulated, junction)), "k--", label="total")
+        axes.set_title(f"{corner}, monitoring band, model")
         axes.set_xlabel("frequency (Hz)")
         axes.grid(True, which="major", alpha=0.4)
     panels[0].set_ylabel("input noise (nV/rtHz)")
@@ -101,7 +107,7 @@ def gain_histogram():
 
 
 if __name__ == "__main__":
-    closed_loop_response()
+    band_response()
     function_waveform()
     noise_spectrum()
     gain_histogram()

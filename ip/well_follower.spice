@@ -52,13 +52,13 @@ XM2 out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16
 XMSK out vbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 200 nA, sets gm of XM2 for the second pole
 
 * Miller compensation with a nulling resistor
-XMZP null vss first vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with XMZN 0.8 to 2.8 times 1/gm of XM2 at every corner: PMOS carries the hot corners, NMOS the cold
-XMZN null vdd first vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMZP
-XMCA1 out null out out sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ regular pfet accumulates at small bias, lvt does not
-XMCB1 null out null null sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reversed twin: null sits 0.1 V below to 0.6 V above out across corners
-XMCA2 out null out out sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3 pairs, 5 to 7.5 pF, put the crossover at 17 to 25 kHz, a third of the input pair's fT
-XMCB2 null out null null sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reversed twin
-XMCA3 out null out out sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ third pair
-XMCB3 null out null null sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reversed twin
+XMZP zn vss first vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with XMZN 0.8 to 2.8 times 1/gm of XM2 at every corner: PMOS carries the hot corners, NMOS the cold
+XMZN zn vdd first vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see XMZP
+XMCA1 out zn out out sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ regular pfet accumulates at small bias, lvt does not
+XMCB1 zn out zn zn sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reversed twin: zn sits 0.1 V below to 0.6 V above out across corners
+XMCA2 out zn out out sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 3 pairs, 5 to 7.5 pF, put the crossover at 17 to 25 kHz, a third of the input pair's fT
+XMCB2 zn out zn zn sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reversed twin
+XMCA3 out zn out out sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ third pair
+XMCB3 zn out zn zn sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reversed twin
 
 .ends well_follower
