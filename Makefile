@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 LEAVES := ota booster_p booster_n cmfb
-BENCHES := function closed_loop ota_gain band noise supply cmrr offset loop_dm loop_cm loop_boost startup overload settle
+BENCHES := function closed_loop ota_gain band noise supply cmrr offset loop_dm loop_cm loop_boost startup overload settle thd hp_switch element_supply wells follower_offset
 
 .PHONY: all venv tables sizes capacitors layout layout-images demo test pytest signoff plots records crossings headroom model $(BENCHES)
 

@@ -11,6 +11,7 @@ VSETTLE settle_n 0 {vdd}
 * band: hp_mode high for the monitoring band, low for the diagnostic band
 .param monitoring=1
 .csparam monitoring_band={monitoring}
+.csparam mismatch_run={MC_MM_SWITCH}
 VHP hp_drive 0 {monitoring * vdd}
 RHP hp_drive hp_mode 10k
 
@@ -49,8 +50,8 @@ let cin_cf_ratio_error_pct = 100 * (cap_ratio_10hz / 100 - 1)
 print cin_cf_ratio_error_pct
 
 * again from operating points started 30 mV above and below the output common mode, in the
-* monitoring band alone, where the start rows judge it
-if monitoring_band > 0.5
+* monitoring band without mismatch alone, where the start row judges it
+if monitoring_band > 0.5 & mismatch_run < 0.5
   set gain_least = "$&gain_10hz_db"
   set gain_most = "$&gain_10hz_db"
   foreach shift 0.03 -0.03

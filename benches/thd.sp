@@ -32,7 +32,8 @@ RSP electrode_p inp 100k
 RSN electrode_n inn 100k
 
 XDUT inp inn outp outn vcm ibias settle_n hp_mode vdd 0 channel
-.ic v(xdut.in_p)={vcm_level + start_offset} v(xdut.in_n)={vcm_level + start_offset}
+.param start_shift={start_offset}
+.ic v(xdut.in_p)={vcm_level + start_shift} v(xdut.in_n)={vcm_level + start_shift}
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 

@@ -120,6 +120,13 @@ TARGETS = [
     *[("pseudo_res", f"XI3{side}{unit}", "nfet_01v8", 16, None, None, 0.42, "series unit of the vel_n3 diode")
       for side in "ab" for unit in range(1, 5)],
 
+    # well_follower
+    ("well_follower", "XMT", "nfet_01v8", 16, None, 125e-9, 1, "tail, about 125 nA under the 2/4 vbias diode"),
+    ("well_follower", "XMIN", "nfet_01v8", 20, None, None, 40, "800 um2 input device for offset, gate only on the OTA input"),
+    ("well_follower", "XMFB", "nfet_01v8", 20, None, None, 40, "matches XMIN"),
+    ("well_follower", "XMD", "pfet_01v8", 16, None, None, 32, "mirror diode, long for matching"),
+    ("well_follower", "XMO", "pfet_01v8", 16, None, None, 32, "matches XMD"),
+
     # element_bias
     ("element_bias", "XMREF", "nfet_01v8", 16, None, 60e-9, 0.42, "about 60 nA, a 1/17 copy of ibias"),
     *[("element_bias", f"XPD{unit}", "pfet_01v8", 8, None, None, 1, "vel_p diode unit, 4 nA") for unit in range(1, 16)],

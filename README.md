@@ -2,15 +2,18 @@
 
 A fully differential, capacitively coupled ECG amplifier channel for SKY130 at 1.62 to 1.98 V and
 0 to 70 °C. Each electrode drives a 60 pF input capacitor into a telescopic OTA, and a 0.6 pF
-feedback capacitor with a pseudo-resistor closes each side, so the midband gain is 40 dB. All four
-cascodes of the OTA are gain-boosted, which keeps the open-loop gain above 85 dB and the closed-loop
-gain within ±0.3 dB at every corner. A differential-difference CMFB holds the outputs at vcm, and
-one 1 µA reference sets every bias. A fast-settle input (settle_n) brings the input common mode in
-after power-up or an overload.
+feedback capacitor with a feedback element closes each side, so the midband gain is 40 dB. All
+four cascodes of the OTA are gain-boosted, which keeps the open-loop gain above 85 dB and the
+closed-loop gain within ±0.3 dB at every corner. The feedback element's conductance is set by a
+bias current, not by leakage, so the high-pass corner holds over temperature in either of two ECG
+bands that hp_mode selects: the diagnostic band (5 to 50 mHz) and the monitoring band (0.2 to
+0.53 Hz). A differential-difference CMFB holds the outputs at vcm, and one 1 µA reference sets
+every bias. A fast-settle input (settle_n) brings the input common mode in after power-up or an
+overload.
 
 ```
  inp --||Cin 60p--+---------------------------+
-                  |  +--[pseudo_res]------+   |
+                  |  +--[pseudo_res]------+   |   (feedback element, well on a follower of in_p)
                   |  +-----||Cf 0.6p------+---|--- outn
                   +--> in_p    ota    out_n <-+
  inn --||Cin 60p--+--> in_n           out_p --+--- outp
@@ -19,6 +22,7 @@ after power-up or an overload.
  booster_p x2 -> NMOS cascode gates    booster_n x2 -> PMOS cascode gates
  cmfb: outp, outn against vcm -> CMFB-driven part of the PMOS loads
  bias: ibias -> tail, booster, CMFB and load biases, vref_n, vref_p, vsettle
+ element_bias: ibias, hp_mode -> the feedback elements' gate-loop currents
 ```
 
 ## Results
