@@ -8,6 +8,13 @@ capacitors around a 0.9 V common mode. It runs from 1.62 to 1.98 V at 0 to 70 °
 gain-boosted, so its open-loop gain stays above 106 dB and the closed-loop gain within 0.04 dB of
 40 dB at every corner.
 
+The feedback element's conductance is set by a bias current, and hp_mode selects one of two
+high-pass bands: the diagnostic band (hp_mode low, f_HP 15.9 to 19.2 mHz over the CI corners) and
+the monitoring band (hp_mode high, 0.281 to 0.391 Hz). At ff_hot a 3 mV peak tone at 10 Hz comes
+out with -58.8 dB of THD in the monitoring band and -85.7 dB in the diagnostic band (extracted,
+thd bench). The rows that this revision leaves open, with their figures, are in signoff/pending,
+and the README's results table gives the CI figures of every row.
+
 Sources of the figures
 ----------------------
 
@@ -31,6 +38,14 @@ The CI corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C), ff_hot (ff, 
 two crossings kept as corners, sf_cold_low (sf, 1.62 V, 0 °C) and fs_hot_low (fs, 1.62 V, 70 °C),
 where the booster ranges are tightest. The plots are made by ``make plots`` (doc/plots.py) and
 the layout pictures by ``make layout-images`` (layout/render.py).
+
+The tables of the Results section below, and the Block figures, Model, Crossings, Mismatch,
+Long records and Operating point sections, were written from the CI run of the previous revision,
+whose feedback path was a leakage pseudo-resistor, and have not yet been redone for the bias-set
+element; where they name a pseudo-resistor figure (G_pr, f_HP, junction noise, the drift
+record), it is that element's. The present figures are in the README's results table (clean-clone
+CI run of this revision), in doc/design_review.rst and in signoff/pending. The band plot below
+and doc/records.csv come from this revision.
 
 Results
 -------
@@ -191,10 +206,11 @@ The CMRR stretch row is missed (74.8 dB against 80). The noise stretch row is me
 every corner, but with the pseudo-resistors' junction noise, which .noise leaves out, the model
 puts ff_hot at 4.18 µVrms and fs_hot_low at 4.12 µVrms, over the 4 µVrms stretch.
 
-.. image:: closed_loop_response.png
+.. image:: band_response.png
 
-The band bench at three corners (solid, extracted, its ``signoff sim`` run in ``make plots``) and
-the model at the same corners (dotted, the model bench runs of ``make model``).
+The band bench at three corners in both bands (solid monitoring, dashed diagnostic, extracted,
+its ``signoff sim`` run in ``make plots``) and the model at the same corners (dotted, from the
+model bench runs of the clean-clone CI run).
 
 .. image:: function_tt.png
 

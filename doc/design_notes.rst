@@ -418,3 +418,50 @@ Shared node between the two well followers
    from one first stage into the other. The node is now zn. In the same 30 samples the offsets
    have 0.17 mV of sigma, and the element DC stays within ±0.45 mV (monitoring) and ±6.0 mV
    (diagnostic) (``signoff sim`` of wells at ff_hot, schematic).
+
+Rectified current in the diagnostic band, three attempts
+   At 70 °C the element conducts more with the output above the input than below it: at ff, 70 °C
+   its current levels off at +62 fA one way and -78 fA the other in the monitoring band. With the
+   output above the input, XMB's middle diffusion is reverse-biased to its well on the output and
+   its junction current runs through XMA into the OTA input. With the output below, the twin
+   junction of XMA's middle diffusion draws from the well follower, not from the input. Over the
+   10 Hz swing with the 50 mV interferer the mean current is about 0.6 fA from the junction plus
+   0.08 K. The monitoring band stays at 0.52 to 0.57 of its 10 mV x G limit, but the diagnostic
+   element's K of 4 to 6 fA leaves it over. Each attempt below is a scratch sweep of one element
+   with its bias at nine corners and crossings (well on an ideal copy of a), outside CI.
+
+   1. As built: -0.89 to -1.09 fA at the four 70 °C corners against limits of 0.65 to 0.80 fA.
+      The model bench gives element_rectified_diagnostic_ratio 1.30 (ff_hot) and 1.37
+      (fs_hot_low), and 0.04 to 0.16 at the other corners.
+   2. The last sinks of the gate loops at three series units instead of four, which raises G by
+      1.4 times in both bands: -1.18 to -1.44 fA against 0.90 to 1.12 fA (1.24 to 1.29 of the
+      limit), with the monitoring band's f_HP up to 0.50 Hz at ss_cold. Not kept.
+   3. hp_mode scaling the last sinks instead of the first, which moves G by 16 times instead of
+      18: -0.90 to -1.11 fA against 0.66 to 0.84 fA. Not kept.
+
+   The junction current of a minimum diffusion at 70 °C is fixed by the kit, and the diagnostic
+   element's K is fixed by its band, so the ratio stays at about 1.3 with two devices in series.
+   The rectified current moves the inputs by about 14 mV under a full-scale 10 Hz signal in the
+   diagnostic band at 70 °C. signoff/pending lists the row.
+
+Two-stage well follower and the 0 °C operating point
+   The first follower was a two-stage amplifier with an 800 µm² nfet_01v8 input pair on an
+   isolated p-well, nfet_01v8_lvt cascodes, a degenerated and cascoded pfet_01v8_lvt mirror and
+   Miller compensation. It met 0.56 mV of |mean| + 3σ at 70 °C in its own bench, and in the wells
+   bench the diagnostic band's element DC stayed within ±6.0 mV. With it in the channel, though,
+   neither gmin nor source stepping solved the operating point of closed_loop at tt and 0 °C, and
+   ngspice fell back to a transient operating point that left the inputs 85 mV above the outputs.
+   Nodesets on all of its nodes did not help, and an ideal follower in its place converged at
+   once. The follower is now a five-transistor stage with the same input pair, whose operating
+   point converges at every corner seen, and whose mirror drains sit at different voltages. Its
+   offset is 0.995 mV of |mean| + 3σ at ff_hot (follower_offset, listed), and in the diagnostic
+   band at 70 °C it leaves up to 32 mV across an element (wells, listed).
+
+Operating-point options for the bias-set element
+   The old options (``itl1=3000 vntol=1e-3``) were set for the 0 °C inputs of the leakage
+   pseudo-resistor. With the new element the direct solution fails and dynamic gmin stepping
+   fails too, because of the gate loop referenced to the output, so each operating point takes
+   true gmin stepping (3 to 9 s). itl1 is back at its default, which halves that time with the
+   same results. ``gminsteps=3`` cut it further but hung the offset bench at ss_cold in one
+   mismatch sample and sent several wells samples to ngspice's transient fallback, so it was
+   taken out. The configuration keeps ``gmin=1e-18 vntol=1e-3``.

@@ -107,7 +107,7 @@ First review
        operating-point options were set, see the design notes.
      - The planted fault no_op_stepping turns gmin and source stepping off. CI: input_cm_error_mv
        reads -102 to +183 mV in the closed_loop runs that finish, but in 5 of 15 the transient
-       operating point stops or runs past the bench's three minutes, which signoff does not count
+       operating point stops or runs past the bench's minute, which signoff does not count
        as a catch. Listed. The planted fault dropped_op_options drops the options that make the
        0 °C operating point converge, and is caught by input_cm_closed_loop.
    * - DR-9
@@ -248,7 +248,7 @@ figures in the last column are from the CI run unless another run is named.
      - The element's conductance is set by a bias current, and its current is K·tanh(v/2UT),
        odd in the voltage across it (AR-1, AR-4).
      - thd at ff_hot in each band over five whole periods (rows thd_monitoring,
-       thd_diagnostic, thd_gain_*, thd_drift_*): THD_MON, THD_DIAG. The model's linearity
+       thd_diagnostic, thd_gain_*, thd_drift_*): -58.75 dB in the monitoring band and -85.73 dB in the diagnostic band, 39.993 and 39.997 dB of gain, and the inputs' common mode moving 0.035 and 0.011 mV over the window. The monitoring band misses the -60 dB stretch. The model's linearity
        record (doc/records.csv) covers 0.5 to 5 mV at every corner in both bands, and its
        figure at ff_hot is held to the bench's by thd_model_monitoring (±1.5 dB) and
        thd_model_diagnostic (±6 dB).
@@ -261,14 +261,14 @@ figures in the last column are from the CI run unless another run is named.
        substrate draws from the follower.
      - wells bench: the channel top with a ps2nw junction of 144 µm² and 80 µm on each
        input-side well (the planned well of the element's input side), 30 samples at ff_hot in
-       each band. WELLS_RESULT
+       each band. Monitoring band: f_HP 0.281 to 0.409 Hz and at most 2.3 mV across an element. Diagnostic band: f_HP 15.4 to 22.3 mHz, but up to 31.9 mV across an element and 28.1 mV of input common-mode error, from the five-transistor follower's offset across the input diffusion's junction (listed, see AR-2)
    * - TR-3
      - f_HP spanned 0.19 mHz to 0.75 Hz, neither ECG band, and 10 mV/h of electrode drift took
        an output out of its swing in 25 min at 0 °C.
      - no usable band over temperature
      - Two bands selected by hp_mode: diagnostic 5 to 50 mHz, monitoring 0.2 to 0.53 Hz.
      - band in both bands at every CI corner (hp_window_monitoring, hp_window_diagnostic, and
-       hp_corner for both): BAND_RESULT. Drift record in both bands: 10 mV/h stays inside the
+       hp_corner for both): monitoring 0.281 to 0.391 Hz, diagnostic 15.9 to 19.2 mHz, gmin shift under 0.002 %, and the low-pass corner 16.2 kHz or more. The cold operating point no longer rests on rounding: the start rows read 0. Drift record in both bands: 10 mV/h stays inside the
        swing for an hour at every corner (peak output 0.06 to 0.11 mV monitoring, 1.0 to
        1.5 mV diagnostic; model, doc/records.csv).
    * - AR-1
@@ -277,7 +277,7 @@ figures in the last column are from the CI run unless another run is named.
      - blocks both bands at 70 °C
      - The settle device now sits in the driven well with the element's input-side device, so
        its junction on the output reaches the follower and not the input.
-     - band and thd at ff_hot as above; settle (SETTLE_RESULT), startup and overload in the CI
+     - band and thd at ff_hot as above; settle (35.7 to 55.5 MΩ, 0.80 nA or more at 150 mV), startup and overload in the CI
        run, startup also in the diagnostic band (startup_diagnostic).
    * - AR-2
      - In the diagnostic band at 70 °C a driven well passes 1.62 pS times its follower's
@@ -286,8 +286,8 @@ figures in the last column are from the CI run unless another run is named.
      - blocks the diagnostic band at 70 °C
      - Followers with an 800 µm² input pair a side, cascodes and a degenerated mirror; the
        element's input-side device and the settle device share one diffusion on the input.
-     - follower_offset, 30 samples (FOLLOWER_RESULT). wells bench in the diagnostic band at
-       ff_hot: WELLS_DIAG_RESULT
+     - follower_offset, 30 samples (the five-transistor follower reads 0.995 mV at ff_hot and 4.60 mV at ss_cold against 0.8 mV, listed; a two-stage follower met 0.56 mV but left the 0 °C operating point unsolved, design notes). wells bench in the diagnostic band at
+       ff_hot: up to 31.9 mV against ±10 mV (listed). The monitoring band stays within 2.3 mV
    * - AR-3
      - A replica that set the element's well would need about 0.3 V between well and source,
        and the input-side junction would then leak 64 fA.
@@ -301,7 +301,7 @@ figures in the last column are from the CI run unless another run is named.
      - The two halves are alike, each gate referenced to its own outer terminal, so the current
        is odd. Rows from the element's DC sweep at every corner (model bench):
        element_h3_* at most 1 and element_rectified_* at most 1.
-     - H3_RESULT. RECT_RESULT
+     - Third harmonic 0.16 of its limit at worst (monitoring, ff_hot) and 0.010 in the diagnostic band. Rectified current 0.57 of its limit in the monitoring band, but 1.30 (ff_hot) and 1.37 (fs_hot_low) in the diagnostic band, where the junction of the element's middle diffusion outweighs its 4 to 6 fA (listed, three attempts in the design notes)
    * - AR-5
      - The thd bench cannot reach a steady state, and both bands on every row with the faults
        on closed_loop would take CI past 30 minutes.
@@ -309,4 +309,10 @@ figures in the last column are from the CI run unless another run is named.
      - thd runs at ff_hot in each band over a fixed window from the model's averaged balance;
        the start rows and the faults stay in the monitoring band, and the diagnostic runs of
        closed_loop, noise and cmrr skip the start reruns.
-     - CI_TIME_RESULT
+     - See the README for the clean-clone CI time
+
+The earlier rows DR-1, DR-2 and LR-5 name figures of the leakage pseudo-resistor. With the
+bias-set element the inputs' operating point no longer rests on rounding at 0 °C: the start rows
+read 0 at every corner, the gmin shift is under 0.002 %, and the largest input common-mode error
+of the operating-point benches is 18.9 mV (band, diagnostic band at ff_hot, from the follower's
+offset).

@@ -27,56 +27,51 @@ overload.
 
 ## Results
 
-Every figure below is from the CI run, `signoff run` on each configuration in signoff/ (the values
-of signoff/channel.toml are in build/signoff/channel/spec/values.csv after a run). In
-signoff/channel.toml the four drawn leaves (ota, booster_p, booster_n, cmfb) are simulated from
-their extracted layout, and the bias, the pseudo-resistors and the capacitors from their schematic
-netlists under ip/, with junction areas and estimated wire capacitance. The CI corners are tt
-(1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C), ff_hot (ff, 1.98 V, 70 °C) and two crossings of the
-ranges kept as corners, sf_cold_low (sf, 1.62 V, 0 °C) and fs_hot_low (fs, 1.62 V, 70 °C). The
-last column is the worst over the ten crossings of `make crossings` (doc/crossings.csv, the same
-netlists), which CI does not run. The model's figures come from the model bench of the same CI
-run, which fits model/channel.py to block runs at each corner and runs the transistors beside it.
+Every figure below is from a clean-clone run of `.ci/run`, `signoff run` on each configuration in
+signoff/ (the values of signoff/channel.toml are in build/signoff/channel/spec/values.csv after a
+run). In signoff/channel.toml the four drawn leaves (ota, booster_p, booster_n, cmfb) are simulated
+from their extracted layout, and the bias, the feedback elements with their bias and well
+followers, and the capacitors from their schematic netlists under ip/, with junction areas and
+estimated wire capacitance. The CI corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C),
+ff_hot (ff, 1.98 V, 70 °C) and two crossings of the ranges kept as corners, sf_cold_low (sf,
+1.62 V, 0 °C) and fs_hot_low (fs, 1.62 V, 70 °C). Rows that the band moves run in both bands;
+the table gives the monitoring band unless it names the diagnostic one. `make crossings` was not
+run again with the bias-set element, so doc/crossings.csv still holds the previous
+pseudo-resistor's crossings (listed in signoff/pending).
 
-| Row | Specification | tt | Worst CI corner | Worst crossing |
-|---|---|---|---|---|
-| Closed-loop gain at 10 Hz | 40 dB ±0.3 dB | 39.991 dB | 39.965 dB, ff_hot 70 °C | 39.965 dB, ff 1.62 V 70 °C |
-| Transient gain at 10 Hz, typical | 40 dB ±0.3 dB | 39.991 dB | | |
-| Transient gain at 10 Hz, every corner | 40 dB ±0.3 dB | 39.991 dB | 39.887 dB, ff_hot | 39.887 dB, ff 1.62 V 70 °C |
-| OTA DC gain | ≥ 85 dB | 111.7 dB | 106.5 dB, sf_cold_low | 106.5 dB, sf 1.62 V 0 °C |
-| Input noise, 0.5 to 250 Hz (.noise) | ≤ 8 µVrms (stretch 4) | 3.74 µVrms | 3.86 µVrms, ff_hot | 3.87 µVrms, ff 1.62 V 70 °C |
-| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 77.3 dB | 74.8 dB, ss_cold | not run |
-| Input offset, mean ± 3σ of 30 samples | ±3 mV | -0.95 to 1.24 mV | 1.25 mV, ss_cold | not run |
-| High-pass corner | ≤ 1 Hz | 6.4 mHz | 0.750 Hz, ff_hot | 0.750 Hz, ff 1.62 V 70 °C |
-| Low-pass corner | ≥ 250 Hz | 17.9 kHz | 16.2 kHz, ss_cold | 15.4 kHz, ss 1.62 V 70 °C |
-| Supply current | ≤ 40 µA at tt | 24.6 µA | | |
-| Signal loop phase margin | ≥ 60° | 115.7° | 113.9°, sf_cold_low | 113.4°, ss 1.98 V 0 °C |
-| CMFB loop phase margin | ≥ 45° | 80.3° | 78.0°, ff_hot | 77.9°, ff 1.62 V 70 °C |
-| Booster loops, NMOS cascodes | ≥ 45° | 71.8° | 71.0°, fs_hot_low | 71.0°, fs 1.62 V 0 °C |
-| Booster loops, PMOS cascodes | ≥ 45° | 80.6° | 79.4°, ff_hot | 78.9°, ff 1.62 V 0 °C |
-| Start-up, power-on to settled outputs | ≤ 50 ms | 4.39 ms | 5.21 ms, ss_cold | 6.03 ms, ss 1.62 V 70 °C |
-| Model minus transistors, gain at 10 Hz | ±0.1 dB | +0.0003 dB | -0.0005 dB, fs_hot_low | not run |
+| Row | Specification | tt | Worst CI corner |
+|---|---|---|---|
+| Closed-loop gain at 10 Hz | 40 dB ±0.3 dB | 39.965 dB | 39.961 dB, sf_cold_low |
+| Closed-loop gain at 10 Hz, diagnostic band | 40 dB ±0.3 dB | 39.983 dB | 39.981 dB, ss_cold |
+| Transient gain at 10 Hz, every corner | 40 dB ±0.3 dB | 39.989 dB | 39.984 dB, sf_cold_low |
+| OTA DC gain | ≥ 85 dB | 111 dB | 105.6 dB, sf_cold_low 0 °C |
+| Input noise, 0.5 to 250 Hz (.noise) | ≤ 8 µVrms (stretch 4) | 3.81 µVrms | 4.00 µVrms, ff_hot (diagnostic 4.02) |
+| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | | 73.0 dB, ss_cold (diagnostic band) |
+| Input offset, mean ± 3σ of 30 samples | ±3 mV | | 1.25 mV, ss_cold |
+| High-pass corner, monitoring band | 0.2 to 0.53 Hz (≤ 1 Hz) | 0.299 Hz | 0.281 to 0.391 Hz |
+| High-pass corner, diagnostic band | 5 to 50 mHz (≤ 1 Hz) | 15.9 mHz | 15.9 to 19.2 mHz |
+| Low-pass corner | ≥ 250 Hz | 18.1 kHz | 16.2 kHz, ss_cold |
+| THD at 10 Hz, 3 mV peak, ff_hot | ≤ -40 dB (goal -60) | | -58.8 dB monitoring, -85.7 dB diagnostic |
+| Supply current | ≤ 40 µA at tt | 25.0 µA | |
+| Signal loop phase margin | ≥ 60° | | 114.9°, sf_cold_low |
+| CMFB loop phase margin | ≥ 45° | | 77.5°, ff_hot |
+| Booster loops, NMOS / PMOS cascodes | ≥ 45° | | 70.7° / 79.4° |
+| Start-up, power-on to settled outputs | ≤ 50 ms | | 5.25 ms, ss_cold (both bands) |
+| Model minus transistors, gain at 10 Hz | ±0.1 dB | +0.028 dB | +0.028 dB, tt |
 
-The project's own rows hold the OTA's input common mode within ±20 mV of its output common mode
-at every operating point, keep every stack, booster and CMFB device saturated at rest and with
-the outputs at ±0.15 V (least margin 85.3 mV at sf_cold_low, and 79.8 mV at the crossing ss,
-1.62 V, 70 °C; schematic, signoff/headroom.toml), keep the settle resistance within 30 to 100 MΩ
-(35.8 to 55.5 MΩ), check the transient gain at ss_cold with 0 and 150 mV interferers (39.991 and
-39.990 dB), the CMFB's response to a 10 mV step (no overshoot), the gain of every mismatch sample
-(39.962 to 39.995 dB), and ask that ten times less gmin move the high-pass corner by under 10 %
-(8.2 % at worst, sf_cold_low). At 0 °C the OTA inputs' operating point rests on rounding, so
-closed_loop, ota_gain, noise and cmrr solve it again from starts 30 mV above and below the
-outputs, and rows hold the spread of each figure (CMRR moves by 1.94 dB at worst, in a sample at
-111.8 dB; the others by 0.002 dB or 0.002 % or less). One cmrr sample at ss_cold misses the
-±20 mV input common-mode row at -22.1 mV, which signoff/pending lists with the other open items.
-The noise stretch row is met by .noise and the CMRR stretch row is missed (74.8 dB against 80).
-The model adds the pseudo-resistors' junction noise, which .noise leaves out: 4.18 µVrms at
-ff_hot, under the 8 µVrms of a project row and over the 4 µVrms stretch. Its gain agrees with the
-transistors' within 0.0005 dB, its band edges within 0.1 % (except the 0 °C high-pass corner,
-which rests on rounding) and its noise within 1.8 % (doc/datasheet.rst). The two planted circuit
-faults are caught: Cf one size small (by gain_10hz, and by the model's own gain in a second
-entry) and booster_n's inputs exchanged (by ota_dc_gain). Of the two option faults,
-dropped_op_options is caught and no_op_stepping is not (listed).
+hp_mode switched while a 2 mV peak tone runs keeps the outputs within 110 mV of their common
+mode and returns the gain to 39.987 to 39.997 dB. The elements' bias, gate loops and well
+followers draw 0.30 to 0.35 µA. The wells bench, which adds each input-side n-well's junction to
+the substrate at its planned 144 µm² and 80 µm, keeps f_HP inside both windows over 30 samples
+at ff_hot, and within 2.3 mV across each element in the monitoring band, but lets up to 31.9 mV
+stand across an element in the diagnostic band, where the well follower's offset (4.6 mV of
+|mean| + 3σ at ss_cold, 1.0 mV at ff_hot against its 0.8 mV row) lies across a 1.6 pS junction
+beside 66 to 81 fS of element. The element's rectified current in the diagnostic band at 70 °C is
+1.30 to 1.37 times its limit (model). These misses, the two option faults and the crossings are in
+signoff/pending with their reasons. The model's linearity record gives -57.6 dB at worst in the
+monitoring band (2 mV peak, sf_cold_low) and -84.2 dB in the diagnostic band, and 10 mV/h of
+electrode drift stays inside the swing for an hour at every corner in both bands
+(doc/records.csv).
 
 Each drawn leaf also has a configuration of its own (signoff/ota.toml, booster_p.toml,
 booster_n.toml, cmfb.toml), which requires zero errors in Magic's and KLayout's DRC, an LVS
@@ -118,6 +113,13 @@ eight cores, not in CI), `make model` runs the model bench at every corner, `mak
 computes the model's long records into doc/records.csv (not in CI), and `make plots` redraws the
 datasheet's plots from the band, function and model benches, the records and the GDS. .ci/run
 installs what is missing and runs `make test` with an empty HOME.
+
+A clean-clone run of `.ci/run` on eight cores took about 35 minutes: the channel's rows 11 minutes
+and its faults 20 minutes, most of that the no_op_stepping runs that stop at closed_loop's time
+bound, which was then three minutes. The bound is now one minute (a normal closed_loop run takes
+13 to 20 s under CI's load), which should bring CI to about 25 minutes; that figure has not been
+measured yet. In the same run a process of an earlier attempt stopped eight cmrr runs, so its CMRR
+figures come from the other 172 runs.
 
 ## Layout of the repository
 
