@@ -122,10 +122,11 @@ TARGETS = [
 
     # well_follower
     ("well_follower", "XMT", "nfet_01v8", 16, None, 125e-9, 1, "tail, about 125 nA under the 2/4 vbias diode"),
-    ("well_follower", "XMIN", "nfet_01v8", 20, None, None, 40, "800 um2 input device for offset, gate only on the OTA input"),
-    ("well_follower", "XMFB", "nfet_01v8", 20, None, None, 40, "matches XMIN"),
-    ("well_follower", "XMD", "pfet_01v8", 16, None, None, 32, "mirror diode, long for matching"),
-    ("well_follower", "XMO", "pfet_01v8", 16, None, None, 32, "matches XMD"),
+    *[("well_follower", f"XM{side}{unit}", "nfet_01v8", 20, None, None, 40,
+       "input pair unit, 1600 um2 a side for offset, in a p-well on tail") for side in ("IN", "FB") for unit in (1, 2)],
+    *[("well_follower", f"XM{side}{string}{unit}", "pfet_01v8", 16, None, None, 32,
+       "mirror unit, four strings of three a side, W/L of 8/3 puts the diode near 0.9 V at ff_hot")
+      for side in ("D", "O") for string in range(1, 5) for unit in "abc"],
 
     # element_bias
     ("element_bias", "XMREF", "nfet_01v8", 16, None, 60e-9, 0.42, "about 60 nA, a 1/17 copy of ibias"),
@@ -135,7 +136,7 @@ TARGETS = [
     ("element_bias", "XPMON", "pfet_01v8", 8, None, None, 1, "monitoring reference, one vel_p unit"),
     ("element_bias", "XSMON", "pfet_01v8", 2, None, None, 0.42, "long switch, its leakage far under 0.4 nA"),
     *[("element_bias", f"XPDG{unit}", "pfet_01v8", 8, None, None, 1, "diagnostic reference, series vel_p unit")
-      for unit in range(1, 16)],
+      for unit in range(1, 10)],
     ("element_bias", "XSDIAG", "pfet_01v8", 2, None, None, 0.42, "long switch, as XSMON"),
     *[("element_bias", f"XN1D{unit}", "nfet_01v8", 16, None, None, 0.42, "vel_n1 diode unit") for unit in range(1, 11)],
     ("element_bias", "XP3", "pfet_01v8", 8, None, None, 1, "vel_p unit feeding the vel_n3 diode"),

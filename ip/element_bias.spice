@@ -30,7 +30,7 @@ XINVP hp_n hp_mode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XPMON mon_drain vel_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XSMON vel_n1 hp_n mon_drain vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so that its leakage when off stays far under the 0.4 nA of the other path
 
-* diagnostic reference: fifteen units in series, a tenth of one unit, on with hp_mode low
+* diagnostic reference: nine units in series, about a sixth of one unit, on with hp_mode low
 XPDG1 diag_1 vel_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wells on vdd, so the stack composes to one long unit
 XPDG2 diag_2 vel_p diag_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
 XPDG3 diag_3 vel_p diag_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
@@ -39,13 +39,7 @@ XPDG5 diag_5 vel_p diag_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd
 XPDG6 diag_6 vel_p diag_5 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
 XPDG7 diag_7 vel_p diag_6 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
 XPDG8 diag_8 vel_p diag_7 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-XPDG9 diag_9 vel_p diag_8 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-XPDG10 diag_10 vel_p diag_9 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-XPDG11 diag_11 vel_p diag_10 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-XPDG12 diag_12 vel_p diag_11 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-XPDG13 diag_13 vel_p diag_12 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-XPDG14 diag_14 vel_p diag_13 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
-XPDG15 diag_drain vel_p diag_14 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
+XPDG9 diag_drain vel_p diag_8 vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series unit
 XSDIAG vel_n1 hp_mode diag_drain vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, as XSMON
 
 * vel_n1 diode, ten units

@@ -22,7 +22,7 @@ XD1a7 n1_a n1_a well well sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218
 XD1a8 n1_a n1_a well well sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy
 XD1a9 n1_a n1_a well well sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy
 XD1a10 n1_a n1_a well well sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy
-XI1a n1_a vel_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of the vel_n1 diode, 0.4 nA or 40 pA by hp_mode
+XI1a n1_a vel_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of the vel_n1 diode, 0.4 nA or about 70 pA by hp_mode
 XM2a1 vss n1_a n2_a n2_a sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four copies at 1 nA each, still in weak inversion
 XM2a2 vss n1_a n2_a n2_a sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy
 XM2a3 vss n1_a n2_a n2_a sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy
@@ -55,7 +55,7 @@ XD1b7 n1_b n1_b b b sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.
 XD1b8 n1_b n1_b b b sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy
 XD1b9 n1_b n1_b b b sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy
 XD1b10 n1_b n1_b b b sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy
-XI1b n1_b vel_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of the vel_n1 diode, 0.4 nA or 40 pA by hp_mode
+XI1b n1_b vel_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one unit of the vel_n1 diode, 0.4 nA or about 70 pA by hp_mode
 XM2b1 vss n1_b n2_b n2_b sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four copies at 1 nA each, still in weak inversion
 XM2b2 vss n1_b n2_b n2_b sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy
 XM2b3 vss n1_b n2_b n2_b sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy
