@@ -35,8 +35,8 @@ layout: $(PYTHON)
 layout-images: layout
 	$(KLAYOUT_PYTHON) layout/render.py $(LEAVES)
 
-# the function bench at typical
-demo:
+# the function bench at typical, on the drawn leaves
+demo: layout
 	signoff sim $(CONFIG) function --corner tt | grep -E "^function tt:|^row function_tt"
 
 test: pytest layout signoff
