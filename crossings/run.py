@@ -51,6 +51,8 @@ COLUMNS = ["crossing", "process", "vdd", "temp", "passives", "bench", "where", "
 FIGURES = re.compile(r"^(\w+) (\S+)((?: \w+=\S+)*): (.*)$")
 PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
 ERROR = re.compile(r"(?<!\w)error(?!\w)", re.IGNORECASE)
+# signoff's account of a run that gave no figures, in place of them
+NO_VALUE = re.compile(r"had not finished after|\d+ of \d+ runs failed|(?<!\w)error(?!\w)", re.IGNORECASE)
 
 
 class CrossingError(Exception):
@@ -82,7 +84,8 @@ def configuration(crossing, base):
 
 
 def parse_figures(bench, text):
-    """The "BENCH CORNER [k=v ...]: a=1, b=2" lines of signoff sim, as (where, figure, value)."""
+    """The "BENCH CORNER [k=v ...]: a=1, b=2" lines of signoff sim, as (where, figure, value); a run
+    that gave no figures is one row with no figure and its reason."""
     rows = []
     for line in text.splitlines():
         match = FIGURES.match(line.strip())
@@ -90,6 +93,9 @@ def parse_figures(bench, text):
             continue
         where = (match.group(2) + match.group(3)).strip()
         pairs = PAIR.findall(match.group(4))
+        if not pairs and NO_VALUE.search(match.group(4)):
+            rows.append((where, "", f"no value: {match.group(4)[:150]}"))
+            continue
         if not pairs:
             raise CrossingError(f"unreadable figures line: {line}")
         rows += [(where, figure, value) for figure, value in pairs]

@@ -35,6 +35,20 @@ def test_other_benches_and_row_lines_are_not_figures():
     assert run.parse_figures("band", SIM) == []
 
 
+def test_timed_out_run_is_a_row_without_value():
+    text = SIM + ("closed_loop ss_hot_low temp=27: ngspice had not finished after 1 minutes "
+                  "(patience = 3 triples every time-out); see run.log\n")
+    rows = run.parse_figures("closed_loop", text)
+    assert len(rows) == 7
+    assert rows[6][:2] == ("ss_hot_low temp=27", "")
+    assert rows[6][2].startswith("no value: ngspice had not finished")
+
+
+def test_failed_run_is_a_row_without_value():
+    rows = run.parse_figures("closed_loop", "closed_loop tt temp=0: ngspice: Error: timestep too small\n")
+    assert rows == [("tt temp=0", "", "no value: ngspice: Error: timestep too small")]
+
+
 def test_garbled_figures_line_fails():
     with pytest.raises(run.CrossingError):
         run.parse_figures("closed_loop", "closed_loop tt: no figures here\n")
