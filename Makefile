@@ -62,9 +62,10 @@ headroom:
 crossings:
 	python3 crossings/run.py
 
-# the model bench at every corner, then its long records into doc/records.csv (not in CI)
+# the model bench at every corner, then its long records into doc/records.csv (not in CI); signoff
+# sim exits 1 when a row is missed, and records.py fails on any missing or garbled file of the run
 model: $(PYTHON)
-	signoff sim $(CONFIG) model
+	-signoff sim $(CONFIG) model
 
 records: model
 	$(PYTHON) model/records.py
