@@ -5,32 +5,37 @@ The channel amplifies the difference of two electrodes by 100 (40 dB) from below
 16 kHz, blocks any electrode DC level with its 60 pF input capacitors, and drives 2 pF sampling
 capacitors around a 0.9 V common mode. It runs from 1.62 to 1.98 V at 0 to 70 °C and draws
 25 µA with its bias reference. The OTA is a telescopic cascode whose four cascodes are
-gain-boosted, so its open-loop gain stays above 106 dB and the closed-loop gain within 0.04 dB of
-40 dB at every corner.
+gain-boosted, so its open-loop gain stays above 105 dB and the closed-loop gain within 0.05 dB of
+40 dB at every corner and mismatch sample.
 
 The feedback element's conductance is set by a bias current, and hp_mode selects one of two
-high-pass bands: the diagnostic band (hp_mode low, f_HP 15.9 to 19.2 mHz over the CI corners) and
-the monitoring band (hp_mode high, 0.281 to 0.391 Hz). At ff_hot a 3 mV peak tone at 10 Hz comes
-out with -58.8 dB of THD in the monitoring band and -85.7 dB in the diagnostic band (extracted,
-thd bench). The rows that this revision leaves open, with their figures, are in signoff/pending,
-and the README's results table gives the CI figures of every row.
+high-pass bands: the diagnostic band (hp_mode low, f_HP 28.2 to 35.3 mHz over the CI corners) and
+the monitoring band (hp_mode high, 0.279 to 0.389 Hz). At ff_hot a 3 mV peak tone at 10 Hz comes
+out with -58.7 dB of THD in the monitoring band and -81.0 dB in the diagnostic band (extracted,
+thd bench). Three rows are missed and listed in signoff/pending with their reasons: the well
+follower's offset, the DC across an element in the diagnostic band at 70 °C, and the element's
+rectified current in the diagnostic band. In the same run two rows have no value and three planted
+faults are not counted as caught (see Results and Faults).
 
 Sources of the figures
 ----------------------
 
 Each figure names where it comes from:
 
-- **extracted**: the CI run ``signoff run signoff/channel.toml``, in which the four drawn leaves
-  (ota, booster_p, booster_n, cmfb) are simulated from their extracted layout, and the bias, the
-  pseudo-resistors and the capacitors from their schematic netlists with junction areas and
-  estimated wire capacitance. Its row figures are in build/signoff/channel/spec/values.csv after
-  a run, and each bench's prints in the run folders beside it.
+- **extracted**: the signoff run of signoff/channel.toml on this revision (``signoff run
+  signoff/channel.toml``), in which the four drawn leaves (ota, booster_p, booster_n, cmfb) are
+  simulated from their extracted layout, and the bias, the feedback elements with their bias and
+  well followers, and the capacitors from their schematic netlists with junction areas and
+  estimated wire capacitance. Its row figures are in build/signoff/channel/spec/values.csv after a
+  run, and each bench's prints in the run folders beside it. signoff's own table calls these rows
+  "on the schematic", because some cells are not drawn.
 - **schematic**: ``signoff run signoff/headroom.toml`` (every block on its schematic, since the
-  bench reads devices by instance name).
-- **leaf**: each drawn leaf's own configuration, ``signoff run signoff/LEAF.toml``, extracted.
+  bench reads devices by instance name), not rerun for this revision.
+- **leaf**: each drawn leaf's own configuration, ``signoff run signoff/LEAF.toml``, extracted, not
+  rerun for this revision.
 - **model**: model/channel.py with parameters from block runs at the same corner, printed by the
-  model bench of the CI run (build/signoff/channel/spec/model/CORNER/command.log), or the long
-  records of ``make records`` (doc/records.csv).
+  model bench of the signoff run (build/signoff/channel/spec/model/CORNER/command.log), or the
+  long records that model/records.py computes from the model bench (doc/records.csv).
 - **crossings**: ``make crossings`` (doc/crossings.csv), the CI netlists at ten crossings of the
   ranges that CI does not run.
 
@@ -39,18 +44,24 @@ two crossings kept as corners, sf_cold_low (sf, 1.62 V, 0 °C) and fs_hot_low (f
 where the booster ranges are tightest. The plots are made by ``make plots`` (doc/plots.py) and
 the layout pictures by ``make layout-images`` (layout/render.py).
 
-The tables of the Results section below, and the Block figures, Model, Crossings, Mismatch,
-Long records and Operating point sections, were written from the CI run of the previous revision,
-whose feedback path was a leakage pseudo-resistor, and have not yet been redone for the bias-set
-element; where they name a pseudo-resistor figure (G_pr, f_HP, junction noise, the drift
-record), it is that element's. The present figures are in the README's results table (clean-clone
-CI run of this revision), in doc/design_review.rst and in signoff/pending. The band plot below
-and doc/records.csv come from this revision.
+The Results, Block figures, Model, Mismatch distributions and Faults sections come from the
+signoff run of signoff/channel.toml on this revision. The Long records section and the four plots
+come from ``signoff sim`` runs of the model, band and function benches on this revision, through
+model/records.py and doc/plots.py. Three sources were not rerun for this revision:
+
+- The leaf rows and the Layout section come from the leaf configurations' last runs. The four
+  leaves are unchanged in this revision.
+- The headroom row of the Results table and the Operating point section come from
+  signoff/headroom.toml as it was run with the leakage pseudo-resistor, before the bias-set
+  element.
+- The Crossings section's figures are those of the leakage pseudo-resistor, because ``make
+  crossings`` did not complete on this revision (see Crossings).
 
 Results
 -------
 
-Extracted, CI run.
+Extracted, the signoff run of signoff/channel.toml on this revision. Figures are for the
+monitoring band (hp_mode high) unless a row names the diagnostic band.
 
 .. list-table::
    :header-rows: 1
@@ -62,112 +73,126 @@ Extracted, CI run.
      - sf_cold_low
      - fs_hot_low
      - Specification
-   * - Closed-loop gain at 10 Hz, 0 / 27 / 70 °C (dB)
-     - 39.991 / 39.991 / 39.972
-     - 39.991 / 39.991 / 39.976
-     - 39.990 / 39.990 / 39.965
-     - 39.988 / 39.989 / 39.971
-     - 39.990 / 39.990 / 39.971
+   * - Closed-loop gain at 10 Hz, 0 / 27 / 70 °C, first start (dB)
+     - 39.985 / 39.965 / 39.963
+     - 39.964 / 39.962 / 39.965
+     - 40.013 / 40.018 / 40.016
+     - 39.963 / 39.961 / 39.962
+     - 39.969 / 39.965 / 39.966
+     - 40 ±0.3
+   * - Closed-loop gain at 10 Hz, diagnostic band, 0 / 27 / 70 °C (dB)
+     - 39.983 / 39.980 / 40.007
+     - 39.981 / 39.979 / 39.988
+     - 39.990 / 40.010 / 40.004
+     - 39.981 / 39.979 / 39.989
+     - 39.983 / 39.980 / 39.987
      - 40 ±0.3
    * - Transient gain at 10 Hz, function bench (dB)
-     - 39.991
-     - 39.991
-     - 39.887
+     - 39.989
+     - 39.987
+     - 39.986
+     - 39.984
      - 39.988
-     - 39.900
      - 40 ±0.3
    * - Model minus transistors, gain at 10 Hz (dB)
-     - +0.0003
-     - +0.0001
-     - -0.0004
-     - +0.0002
-     - -0.0005
+     - +0.028
+     - +0.027
+     - -0.026
+     - +0.026
+     - +0.026
      - ±0.1
    * - OTA DC gain, 0 / 27 / 70 °C (dB)
-     - 110.7 / 111.7 / 112.3
-     - 110.5 / 111.7 / 112.4
-     - 109.7 / 110.6 / 110.9
-     - 106.5 / 109.1 / 111.0
-     - 108.6 / 109.2 / 108.9
+     - 109.9 / 111.0 / 111.6
+     - 109.9 / 111.1 / 111.9
+     - 108.8 / 109.8 / 110.2
+     - 105.6 / 108.3 / 110.3
+     - 108.1 / 108.8 / 108.5
      - ≥ 85
-   * - Input noise, 0.5 to 250 Hz, from .noise (µVrms)
-     - 3.74
-     - 3.64
-     - 3.86
-     - 3.65
-     - 3.86
+   * - Input noise, 0.5 to 250 Hz, from .noise, monitoring / diagnostic (µVrms)
+     - 3.89 / 3.91
+     - 3.76 / 3.78
+     - 4.12 / 4.15
+     - 3.85 / 3.88
+     - 4.09 / 4.10
+     - ≤ 8 (stretch 4, monitoring)
+   * - Input noise with the element's 4kT·G, model, monitoring / diagnostic (µVrms)
+     - 3.83 / 3.76
+     - 3.72 / 3.65
+     - 4.05 / 3.94
+     - 3.75 / 3.66
+     - 4.01 / 3.93
      - ≤ 8 (stretch 4)
-   * - Input noise with junction noise, model (µVrms)
-     - 3.75
-     - 3.65
-     - 4.18
-     - 3.66
-     - 4.12
-     - ≤ 8 (stretch 4)
-   * - High-pass corner (Hz)
-     - 0.0064
-     - 0.00019
-     - 0.750
-     - 0.00026
-     - 0.664
-     - ≤ 1
-   * - Low-pass corner (kHz)
+   * - High-pass corner, monitoring band (Hz)
+     - 0.301
+     - 0.369
+     - 0.344
+     - 0.389
+     - 0.279
+     - 0.2 to 0.53
+   * - High-pass corner, diagnostic band (mHz)
+     - 28.2
+     - 32.4
+     - 35.3
+     - 28.9
+     - 32.2
+     - 5 to 50
+   * - Low-pass corner, lower of the two bands (kHz)
      - 17.9
      - 16.2
-     - 19.8
+     - 19.6
      - 18.2
-     - 17.4
+     - 17.2
      - ≥ 0.25
    * - Supply current (µA)
-     - 24.6
+     - 25.0
      -
      -
      -
      -
      - ≤ 40 at tt
    * - Signal loop margin, settle_n high / low
-     - 115.7° / 115.3°
-     - 114.0° / 113.7°
-     - 118.9° / 118.5°
-     - 113.9° / 113.5°
-     - 119.6° / 119.2°
+     - 115.9° / 115.4°
+     - 114.3° / 113.9°
+     - 119.1° / 118.6°
+     - 114.8° / 114.2°
+     - 119.8° / 119.3°
      - ≥ 60°
    * - CMFB loop margin
-     - 80.3°
-     - 82.3°
-     - 78.0°
-     - 81.7°
-     - 78.7°
+     - 80.2°
+     - 82.2°
+     - 77.9°
+     - 81.5°
+     - 78.6°
      - ≥ 45°
-   * - booster_p loops (NMOS cascodes)
-     - 71.8°
-     - 71.4°
-     - 72.0°
-     - 72.5°
+   * - booster_p loops (NMOS cascodes), lower side
+     - 71.7°
+     - 71.2°
+     - 71.9°
+     - 72.3°
      - 71.0°
      - ≥ 45°
-   * - booster_n loops (PMOS cascodes)
+   * - booster_n loops (PMOS cascodes), lower side
      - 80.6°
      - 81.9°
      - 79.4°
      - 80.9°
      - 81.0°
      - ≥ 45°
-   * - Start-up, power-on to outputs within 5 mV (ms)
-     - 4.39
-     - 5.21
-     - 3.65
-     - 3.88
-     - 5.03
+   * - Start-up, power-on to settled outputs, monitoring / diagnostic (ms)
+     - 4.03 / 4.05
+     - 4.63 / 4.67
+     - 3.49 / 3.49
+     - 3.33 / 3.37
+     - 4.82 / 4.83
      - ≤ 50
    * - Overload recovery (ms)
-     - 4.30
-     - 4.57
-     - 3.56
-     - 3.70
-     - 4.95
+     - 4.31
+     - 5.11
+     - 3.63
+     - 3.77
+     - 4.90
      -
-   * - Least Vds - Vdsat at rest / outputs at ±0.15 V (mV), schematic
+   * - Least Vds - Vdsat at rest / outputs at ±0.15 V (mV), schematic, leakage pseudo-resistor
      - 140.6 / 132.9
      - 112.7 / 115.4
      - 156.9 / 103.0
@@ -175,8 +200,91 @@ Extracted, CI run.
      - 101.4 / 97.0
      - > 0 (project)
 
+The rows gain_10hz and input_cm_closed_loop have no value in this run. Their closed_loop runs in
+the monitoring band at 0, 27 and 70 °C were started while other simulations shared the eight
+cores, and 11 of the 15 ran past the bench's one-minute bound during their second operating-point
+start. The first row of the table gives the gain that each run printed from its first start,
+before the bound ran out. The four runs that finished (ss_cold at every temperature, fs_hot_low
+at 0 °C) print the same figures, and so does closed_loop at each corner's own temperature, which
+finished with a spread of 0 dB over its three starts (row gain_start). The first starts put the
+OTA inputs within -1.8 to +1.3 mV of the outputs, against the ±20 mV of input_cm_closed_loop.
+Neither row is in signoff/pending.
+
+The thd bench runs at ff_hot alone, where the element conducts most and least linearly, with a
+3 mV peak tone at 10 Hz. Each band's inputs start where the element's current averages to zero
+under the tone, at the 16.9 mV (monitoring) and 34 mV (diagnostic) set in signoff/channel.toml.
+This run's model bench puts the diagnostic balance at 32.3 mV, and the inputs drift by 0.011 mV
+over the window, well inside their row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ff_hot
+     - Monitoring
+     - Diagnostic
+     - Specification
+   * - THD at 10 Hz, 3 mV peak (dB)
+     - -58.7
+     - -81.0
+     - ≤ -40 (stretch -60)
+   * - Third harmonic (dB)
+     - -58.9
+     - -81.2
+     -
+   * - Gain at 10 Hz with 3 mV peak (dB)
+     - 39.993
+     - 39.997
+     - 40 ±0.3
+   * - OTA inputs' common-mode drift over the window (mV)
+     - 0.034
+     - 0.011
+     - ±0.25 (project)
+
+The other rows, as the least and greatest figure over the five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least to greatest
+     - Specification
+   * - Gain at 10 Hz after hp_mode switches to the diagnostic band, 2 mV peak tone (dB)
+     - 39.994 to 39.997
+     - 40 ±0.3
+   * - Gain at 10 Hz after hp_mode switches back to the monitoring band (dB)
+     - 39.987 to 39.991
+     - 40 ±0.3
+   * - Largest output excursion from the common mode through both switches (mV)
+     - 105.8 to 110.0
+     - ≤ 150
+   * - Supply of the elements' bias, gate loops and well followers (µA)
+     - 0.30 to 0.36
+     - ≤ 2
+   * - Settle resistance, settle_n low (MΩ)
+     - 35.7 to 55.5
+     - 30 to 100 (project)
+   * - Settle current, OTA input 150 mV under the output (nA)
+     - 0.80 to 1.13
+     - ≥ 0.47 (project)
+   * - Output common-mode peak after a 10 mV vcm step (% of the step)
+     - 100.0
+     - ≤ 120 (project)
+   * - High-pass corner moved by gmin ten times lower (%)
+     - 0 to 0.002
+     - ≤ 10 (project)
+   * - OTA input minus output common mode, benches without mismatch (mV)
+     - -6.4 to +10.8
+     - ±20 (project)
+   * - Transient gain at ss_cold with no / a 150 mV peak 50 Hz interferer (dB)
+     - 39.982 / 39.993
+     - 40 ±0.3 (project)
+
+The input common mode moves most in the diagnostic band at 70 °C. Without mismatch the band bench
+leaves the inputs 10.8 mV above the outputs at ff_hot and 6.4 mV below them at fs_hot_low, against
+1.3 mV in the monitoring band.
+
 The mismatch rows take 30 fixed-seed samples of transistors and capacitors at tt, ss_cold and
-ff_hot (extracted, CI run).
+ff_hot (extracted, the signoff run of signoff/channel.toml on this revision).
 
 .. list-table::
    :header-rows: 1
@@ -186,37 +294,79 @@ ff_hot (extracted, CI run).
      - ss_cold
      - ff_hot
      - Specification
-   * - CMRR at 50 Hz, worst sample (dB)
-     - 77.3
-     - 74.8
-     - 79.3
-     - ≥ 60 (stretch 80)
+   * - CMRR at 50 Hz, worst sample, monitoring / diagnostic (dB)
+     - 78.6 / 78.6
+     - 75.4 / 75.3
+     - 81.1 / 81.6
+     - ≥ 60 (stretch 80, monitoring)
    * - OTA input offset, mean - 3σ / mean + 3σ (mV)
      - -0.95 / 1.24
      - -0.97 / 1.25
      - -0.95 / 1.24
      - ±3
    * - Closed-loop gain at 10 Hz, least / greatest sample (dB)
-     - 39.987 / 39.994
-     - 39.988 / 39.995
-     - 39.962 / 39.969
+     - 39.961 / 39.969
+     - 39.960 / 39.969
+     - 40.013 / 40.019
      - 40 ±0.3 (project)
+   * - Well follower offset, mean - 3σ / mean + 3σ, 2 nA load (mV)
+     - -1.99 / -1.18
+     - -3.51 / -2.70
+     - -0.46 / +0.35
+     - ±0.8 (project)
 
-The CMRR stretch row is missed (74.8 dB against 80). The noise stretch row is met by .noise at
-every corner, but with the pseudo-resistors' junction noise, which .noise leaves out, the model
-puts ff_hot at 4.18 µVrms and fs_hot_low at 4.12 µVrms, over the 4 µVrms stretch.
+The wells bench adds each input-side n-well's junction to the substrate at its planned 144 µm²
+and 80 µm and takes the 30 samples at ff_hot, where the junctions and the followers' offsets
+count most:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ff_hot, 30 samples
+     - Monitoring
+     - Diagnostic
+     - Specification
+   * - DC across each feedback element (mV)
+     - 0.9 to 1.9
+     - 7.4 to 16.4
+     - ±10 (project)
+   * - High-pass corner with the well junctions
+     - 0.278 to 0.427 Hz
+     - 29.1 to 43.1 mHz
+     - the band's window
+   * - OTA input minus output common mode (mV)
+     - 1.0 to 1.6
+     - 8.4 to 14.4
+     - ±20 (project)
+
+Three rows are missed, and each is listed in signoff/pending:
+
+- follower_offset reads -3.51 mV at ss_cold and -1.99 mV at tt against ±0.8 mV. Its sigma is
+  0.13 mV at every corner, and the miss is the mean (-3.1 mV at ss_cold, -1.6 mV at tt), which
+  the mirror's Vds difference leaves at the cold and typical corners. At ff_hot it is met.
+- wells_element_dc reads up to 16.4 mV across an element in the diagnostic band at ff_hot, with
+  45 of the 60 values over 10 mV. The monitoring band stays within 1.9 mV.
+- element_rectified_diagnostic reads 1.20 at ff_hot and 1.27 at fs_hot_low against at most 1
+  (model, from the element's DC sweep). The other corners read 0.03 to 0.11.
+
+The stretch rows that are missed are noise_stretch (4.12 µVrms at ff_hot and 4.09 µVrms at
+fs_hot_low, .noise, monitoring band), noise_junction_stretch (4.05 and 4.01 µVrms, model,
+monitoring band), cmrr_stretch (75.4 dB at ss_cold, 10 of the 90 samples under 80 dB) and
+thd_stretch_monitoring (-58.7 dB). In the diagnostic band the model's noise with 4kT·G (3.94 µVrms
+at worst) and the THD (-81.0 dB) meet their stretch rows. The diagnostic band's .noise figure has
+no stretch row, and it reads 4.15 µVrms at ff_hot.
 
 .. image:: band_response.png
 
 The band bench at three corners in both bands (solid monitoring, dashed diagnostic, extracted,
-its ``signoff sim`` run in ``make plots``) and the model at the same corners (dotted, from the
-model bench runs of the clean-clone CI run).
+``signoff sim`` of band on this revision) and the model at the same corners (dotted, from this
+revision's model bench runs).
 
 .. image:: function_tt.png
 
-The function bench at tt (extracted, its ``signoff sim`` run in ``make plots``) drives 2 mVpp at 10 Hz on electrode offsets of +300 and
--300 mV, with a 50 mV peak 50 Hz common-mode interferer, all through 100 kΩ. The output difference
-is 200 mVpp.
+The function bench at tt (extracted, ``signoff sim`` of function on this revision) drives 2 mVpp
+at 10 Hz on electrode offsets of +300 and -300 mV, with a 50 mV peak 50 Hz common-mode interferer,
+all through 100 kΩ. The output difference is 200 mVpp.
 
 Sizing choices
 --------------
@@ -227,16 +377,18 @@ cascodes are nfet_01v8_lvt (120/1 µm) in weak inversion, because with 0.53 V on
 standard device's Vgs left booster_p's sense device in triode. The PMOS cascodes are
 pfet_01v8_lvt (80/0.5 µm) near weak inversion with the well on their source, whose low Vsg keeps
 booster_n's sense device saturated at sf and 0 °C. Each load has four fixed 5/8 µm units on vload,
-long for low flicker noise, and one pfet_01v8_lvt 10/5 µm part driven by the CMFB. At tt .noise
-puts about two thirds of the output noise power in the input pair.
+long for low flicker noise, and one pfet_01v8_lvt 10/5 µm part driven by the CMFB. With the
+leakage pseudo-resistor, .noise at tt put about two thirds of the output noise power in the input
+pair (Design notes, section "Noise stretch attempt: longer load units").
 
 Each booster is a plain five-transistor amplifier at 1 µA. booster_p (for the NMOS cascodes) has a
 pfet_01v8 pair of 80/0.5 µm in weak inversion with its well on the pair's tail. Its sense device
 keeps Vsd = Vsg(pair) - Vgs(NMOS cascode), and a standard-VT pair in its own well tracks the NMOS
 cascode over the mixed corners, where the kit moves pfet_01v8_lvt by 150 mV. booster_n (for the
 PMOS cascodes) has an nfet_01v8 pair of 1.6/13 µm and a 0.5 pF MIM capacitor on its output for a
-dominant pole. The drawn boosters give 35.6 to 37.5 dB of DC gain, against the 12.3 dB a side that
-an 85 dB OTA needs (signoff/booster_p.toml, signoff/booster_n.toml).
+dominant pole. The drawn boosters give 35.6 to 37.5 dB of DC gain (leaf, last runs of
+signoff/booster_p.toml and signoff/booster_n.toml), against the 12.3 dB a side that an 85 dB OTA
+needs.
 
 The CMFB compares each output with vcm in its own 4/8 µm pair in moderate inversion. The
 vcm-sensing drains feed the vcmfb diode and the output-sensing drains a twin diode, which keeps
@@ -246,8 +398,8 @@ CMFB-driven load parts, so that the pairs keep their saturation at 1.62 V and 0 
 The bias derives every current from the 1 µA ibias through unit mirrors. vref_p is VDD less the
 Vsg difference of a dense and a sparse pfet_01v8, about 0.3 V below the supply. vref_n comes from
 two lvt followers whose gates sit on the OTA inputs, so booster_p holds the input devices' drains
-at a level that follows the inputs' common mode. That raised the worst CMRR sample at tt from 63.3
-to 77.3 dB.
+at a level that follows the inputs' common mode. When it was made, with the leakage
+pseudo-resistor, that change raised the worst CMRR sample at tt from 63.3 to 77.3 dB.
 
 Each feedback element is two pfet_01v8 of 0.42/16 µm in series, XMA from the OTA input a and
 XMB from the opposite output b, which meet at a node mid. Each device's gate is held a fixed Vsg
@@ -255,27 +407,37 @@ below its own outer terminal by a loop of three stages referenced to that termin
 down from it, four followers back up, and ten diodes down to the gate, all pfet_01v8 of 0.42/8 µm,
 in the element's own width bin, so that the loop tracks the element over process and temperature.
 The loop's Vsg puts the element's current density at the ratio of the three stages' densities, so
-its currents (0.04 to 4 nA) stay well above the junction leakage of its nodes at 70 °C while the
+its currents (0.07 to 4 nA) stay well above the junction leakage of its nodes at 70 °C while the
 element itself carries femtoamperes. In weak inversion each half conducts K(1 - exp(-v/UT)) from
 its own terminal, and the series pair gives K·tanh(v/2UT), which is odd in the voltage across it,
-so it neither rectifies nor makes even harmonics. Its small-signal conductance is G = K/2UT.
+so it neither rectifies nor makes even harmonics. Its small-signal conductance is G = K/2UT. At
+70 °C the junction of XMB's middle diffusion to its well on the output spoils that symmetry a
+little, which is the rectified current of element_rectified_diagnostic above.
 
 XMA's n-well, the well of its first diodes and of the settle device are driven by a follower of
 the OTA input (ip/well_follower.spice), so no diffusion on the input sees a voltage across its
 junction other than the follower's offset, and the well's own junction to the substrate is fed by
 the follower instead of the input. XMA and the settle device share one diffusion on the input.
-XMB's well is on the output b. The follower is a two-stage amplifier at 360 nA with an nfet_01v8
-pair of 40/20 µm (800 µm², body on its tail in an isolated p-well, so the input capacitance is
-20 fF), cascodes and a degenerated pfet_01v8_lvt mirror that hold the two sides' drains equal,
-and Miller compensation with a nulling resistor.
+XMB's well is on the output b. The follower is a five-transistor stage at 125 nA from the
+booster_n bias line. Its nfet_01v8 pair has two 40/20 µm units a side (1600 µm²) in an isolated
+p-well tied to the tail, so the pair's gate-to-body capacitance is bootstrapped and stays off the
+OTA input. Its pfet_01v8 mirror has four strings of three 32/16 µm units a side (6144 µm², W/L of
+8/3). That W/L puts the diode side near the output's 0.9 V at ff_hot, where the well junctions
+leak most, so the pair and the mirror see almost no Vds difference there. At the lower supplies
+of tt and ss_cold the diode side sits below the output, and that Vds difference sets the
+follower's mean offset in the mismatch table above (follower_offset, missed). A cascoded
+follower met the offset row at every corner but made the channel's AC solution depend on the
+solver's pivoting, so it was not kept (Design notes, section "Well follower offset, four
+attempts").
 
 The loops' currents come from ip/element_bias.spice: a 60 nA copy of ibias into fifteen pfet
 units of 4 nA, which feed the second stage of every loop directly and two nfet diodes of ten units
 each. hp_mode picks the reference of the first diode's sinks: one pfet unit in the monitoring band
-or fifteen in series, a tenth of one, in the diagnostic band, each through a switch of 0.42/2 µm
-whose leakage when off stays far under the other path. The element's G moves by 17 to 19 times
-for that factor of ten, because the loop's diodes have a larger slope factor than the element at
-zero bias. The bias, the loops and the two followers draw 0.8 µA.
+or nine in series, about a sixth of one, in the diagnostic band, each through a switch of 0.42/2 µm
+whose leakage when off stays far under the other path. The element's G moves by 9.0 to 13.5 times
+between the bands (model bench, element run at the five corners), more than the reference does,
+because the loop's diodes have a larger slope factor than the element at zero bias. The bias, the
+loops and the two followers draw 0.30 to 0.36 µA.
 
 A settle device (0.42/1 µm) bridges each element. While settle_n is low, a replica of ten settle
 devices fed with one mirror unit of eight sets its gate, and while settle_n is high its gate is at
@@ -288,9 +450,11 @@ test holds equal to the netlists.
 Block figures
 -------------
 
-Each drawn leaf's own configuration holds one row on the leaf alone (leaf, extracted). The OTA's
-figures below come from the model bench's OTA run, in which the OTA with its boosters, CMFB and
-bias is open loop, loaded as in the channel (model, from the CI run's block runs).
+Each drawn leaf's own configuration holds one row on the leaf alone (leaf, extracted, last runs,
+not repeated for this revision). The other figures below come from the model bench's block runs
+in the signoff run of signoff/channel.toml on this revision. In the OTA run the OTA with its
+boosters, CMFB and bias is open loop, loaded as in the channel. In the element run one element
+with its bias has its well on an ideal copy of its input side.
 
 .. list-table::
    :header-rows: 1
@@ -306,19 +470,29 @@ bias is open loop, loaded as in the channel (model, from the CI run's block runs
      - 111.0
      - model bench, OTA run
    * - OTA input capacitance Cp, outputs held (pF)
-     - 2.81
-     - 2.85
-     - 2.75
+     - 2.78
+     - 2.82
+     - 2.73
      - model bench, OTA run
-   * - Pseudo-resistor conductance G_pr at zero bias (pS)
-     - 0.024
-     - 0.00064
-     - 2.45
-     - model bench, pseudo_res run
+   * - Element conductance G at zero bias, monitoring band (pS)
+     - 1.10
+     - 1.47
+     - 1.13
+     - model bench, element run
+   * - Element conductance G at zero bias, diagnostic band (fS)
+     - 103
+     - 129
+     - 119
+     - model bench, element run
+   * - Element capacitance across it, monitoring band (fF)
+     - 0.11
+     - 0.08
+     - 0.15
+     - model bench, element run
    * - Cin / Cf as the kit's MIM model gives them (pF)
-     - 58.82 / 0.5887
-     - 66.32 / 0.6637
-     - 51.78 / 0.5182
+     - 58.82 / 0.5882
+     - 66.32 / 0.6632
+     - 51.78 / 0.5178
      - model bench, capacitor run
    * - booster_p DC gain (dB)
      - 36.5
@@ -338,40 +512,52 @@ bias is open loop, loaded as in the channel (model, from the CI run's block runs
    * - Settle resistance, settle_n low (MΩ)
      - 42.8
      - 46.7
-     - 41.4
-     - extracted, CI run (settle bench)
+     - 41.3
+     - extracted, settle bench
+   * - Well follower supply current, first mismatch sample (nA)
+     - 123
+     - 118
+     - 128
+     - extracted, follower_offset bench
 
-Cf here includes the pseudo-resistor's own capacitance across it (about 0.45 fF), which makes
-Cin/Cf 99.91 to 99.93. The rest of the gain's 0.01 to 0.035 dB below 40 dB is the loop gain and,
-at 70 °C, the pseudo-resistor's conductance.
+Cin and Cf are the same 17 x 17 µm unit, so Cin/Cf is 100.00 in the capacitor run. The element's
+own capacitance across Cf makes it 99.97 to 99.99, and in the model the loop gain takes another
+0.006 to 0.010 dB, so the model's gain is 0.008 to 0.011 dB below 40 dB.
 
 Model
 -----
 
 model/channel.py computes the channel at one corner from its blocks. With Zin = Rs + 1/(jωCin)
-the electrode path, Yf = G_pr + jωCf the feedback, Cp the OTA's input capacitance and A(f) its
-differential gain, the half circuit's node equation at the OTA input gives::
+the electrode path, Yf = G + jωCf the feedback, G the element's conductance in the selected band,
+Cp the OTA's input capacitance and A(f) its differential gain, the half circuit's node equation at
+the OTA input gives the gain::
 
-    G(f) = A / (Zin · (1/Zin + jωCp + Yf · (1 + A)))
+    H(f) = A / (Zin · (1/Zin + jωCp + Yf · (1 + A)))
 
-which with Rs = 0 and G_pr = 0 is (Cin/Cf) / (1 + 1/(βA)) with β = Cf / (Cin + Cf + Cp). The
-band edges are the -3 dB points of G(f) below and above 10 Hz, the high-pass one being
-G_pr/(2πCf). The OTA's input noise from .noise is referred through 1 + Zin (jωCp + Yf), and each
-pseudo-resistor's noise current through |Zin|. That current is what .noise gives for a lone
-pseudo-resistor, plus 4kT·G_pr for its junctions, which ngspice's BSIM4 junctions do not make
-(DR-9). The offset is the OTA's, which the pseudo-resistors' unity DC feedback passes to the
-output. CMRR comes from a two-sided solve with each side's Rs, Cin, Cf and G_pr and the OTA's
-common-mode to differential gain.
+which with Rs = 0 and G = 0 is (Cin/Cf) / (1 + 1/(βA)) with β = Cf / (Cin + Cf + Cp). The band
+edges are the -3 dB points of H(f) below and above 10 Hz, the high-pass one being near
+G/(2πCf). The OTA's input noise from .noise is referred through 1 + Zin (jωCp + Yf), and each
+element's noise current through the magnitude of Zin. At each frequency that current is the
+larger of what .noise gives for a lone element and 4kT·G, the whole noise of the element at zero
+bias, where it is in thermal equilibrium. ngspice's BSIM4 junctions make no noise (design
+review, DR-9), so .noise alone gives only part of it. The offset is the OTA's, which the
+element's unity DC feedback passes to the output. CMRR comes from a two-sided solve with each
+side's Rs, Cin, Cf and G and the OTA's common-mode to differential gain. For distortion and drift
+the element's DC sweep in its band takes the place of G, and harmonic balance gives the THD at
+10 Hz.
 
 The model bench (``command = "build/venv/bin/python model/bench.py"`` in signoff/channel.toml)
 runs at each CI corner through signoff's header and the leaves' netlists, in one run folder with
 one ngspice thread. It measures the top's capacitors in an AC run (the leaves' netlist has no Cin
-or Cf, LR-2), one pseudo-resistor (conductance, capacitances, .noise and a DC sweep), and the OTA
-with its boosters, CMFB and bias (A(f), Cp with the outputs held, common-mode gains, offset and
-.noise). It then runs closed_loop, band, noise and offset on the transistors at the same corner
-and prints both. Any failed simulation stops it with a non-zero exit.
+or Cf, design review LR-2), one element in each band with its well on an ideal copy of its input
+side (conductance, capacitances, .noise and a DC sweep), and the OTA with its boosters, CMFB and
+bias (A(f), Cp with the outputs held, common-mode gains, offset and .noise). It then runs
+closed_loop, band in both bands, noise and offset on the transistors at the same corner, and at
+ff_hot the thd bench in both bands started at the balance that the model finds, and prints both.
+The model has no well follower. Any failed simulation stops it with a non-zero exit.
 
-Model against transistors, extracted, CI run (model bench):
+Model against transistors, extracted, the signoff run of signoff/channel.toml on this revision
+(model bench):
 
 .. list-table::
    :header-rows: 1
@@ -383,65 +569,77 @@ Model against transistors, extracted, CI run (model bench):
      - sf_cold_low
      - fs_hot_low
    * - Gain at 10 Hz, model / transistors (dB)
-     - 39.9910 / 39.9907
-     - 39.9910 / 39.9910
-     - 39.9649 / 39.9652
-     - 39.9885 / 39.9883
-     - 39.9704 / 39.9708
+     - 39.9922 / 39.9646
+     - 39.9909 / 39.9643
+     - 39.9897 / 40.0161
+     - 39.9887 / 39.9627
+     - 39.9912 / 39.9657
    * - Difference (dB), row model_gain ±0.1
-     - +0.0003
-     - +0.0001
-     - -0.0004
-     - +0.0002
-     - -0.0005
-   * - High-pass corner, model / transistors (Hz)
-     - 0.00642 / 0.00640
-     - 0.000154 / 0.000189
-     - 0.7498 / 0.7500
-     - 0.000174 / 0.000261
-     - 0.6641 / 0.6642
+     - +0.0276
+     - +0.0265
+     - -0.0264
+     - +0.0260
+     - +0.0255
+   * - High-pass corner, monitoring band, model / transistors (Hz)
+     - 0.298 / 0.301
+     - 0.353 / 0.369
+     - 0.347 / 0.344
+     - 0.368 / 0.389
+     - 0.275 / 0.279
+   * - High-pass corner, diagnostic band, model / transistors (mHz)
+     - 28.0 / 28.2
+     - 31.0 / 32.4
+     - 36.6 / 35.3
+     - 27.4 / 28.9
+     - 30.6 / 32.2
    * - Low-pass corner, model / transistors (kHz)
-     - 17.92 / 17.91
-     - 16.19 / 16.17
-     - 19.84 / 19.83
-     - 18.24 / 18.22
-     - 17.36 / 17.35
-   * - Noise, model / transistors (µVrms)
-     - 3.749 / 3.740
-     - 3.645 / 3.636
-     - 3.931 / 3.862
-     - 3.657 / 3.648
-     - 3.924 / 3.861
-   * - Noise with junction noise, model (µVrms)
-     - 3.751
-     - 3.646
-     - 4.179
-     - 3.657
-     - 4.118
+     - 17.94 / 17.94
+     - 16.20 / 16.21
+     - 19.75 / 19.62
+     - 18.26 / 18.24
+     - 17.29 / 17.27
+   * - Noise, element from .noise, model / transistors (µVrms)
+     - 3.749 / 3.892
+     - 3.646 / 3.759
+     - 3.931 / 4.123
+     - 3.657 / 3.852
+     - 3.924 / 4.087
+   * - Noise with the element's 4kT·G, model, monitoring / diagnostic (µVrms)
+     - 3.830 / 3.757
+     - 3.725 / 3.652
+     - 4.047 / 3.943
+     - 3.749 / 3.664
+     - 4.005 / 3.933
    * - Offset, model / transistors (µV)
-     - -0.00007 / -0.00006
+     - -0.00007 / -0.00005
      - -0.00001 / -0.00000
      - -0.0079 / -0.0079
      - +0.00000 / -0.00000
      - -0.0081 / -0.0081
 
-The differences are under 0.1 % for the gain and the low-pass corner, and under 0.3 % for the
-noise at 0 °C and 27 °C. At 70 °C the model's noise is 1.6 to 1.8 % above the noise bench's. At
-0 °C the high-pass corner of the transistors is 23 to 50 % above the model's, because the
-inputs' operating point sits 9 to 18 mV from the outputs' there (LR-5), where the pseudo-resistor
-conducts more than at the zero bias that the model's run sets. Both are far under the 1 Hz limit.
-The offsets are those of the nominal, unmatched circuit, under 0.01 µV, and the spread that
-matters is in the mismatch table above. A 2x error in Cp would move the model's gain by 0.0001 dB,
-in G_pr by 0.073 dB at ff_hot (0 at 0 °C), and half the OTA gain by 0.0025 dB (model, from the
-CI run's parameters).
+At ff_hot the model gives -59.2 dB of THD in the monitoring band and -82.4 dB in the diagnostic
+band, 0.4 and 1.6 dB under the thd bench's -58.7 and -80.7 dB (rows thd_model_monitoring, ±1.5 dB,
+and thd_model_diagnostic, ±6 dB). The thd bench there starts from the model's balance, 16.9 mV in
+the monitoring band and 32.3 mV in the diagnostic band.
+
+The low-pass corners agree within 0.7 % and the high-pass corners within 6 %, with the
+transistors higher at 0 °C. The gain does not agree as closely. The transistors' gain is 0.026 to
+0.028 dB under the model's at four corners and 0.026 dB over it at ff_hot, where it reads
+40.016 dB, above the 40 dB that Cin/Cf = 100 allows with an ideal OTA, and the noise from .noise
+is 3.0 to 5.1 % above the model's. The runs read here do not show the cause of either. The model
+holds each well on an ideal copy of the input, so it carries neither the followers' noise nor
+their offset. The gain row holds with 0.07 dB to spare. The offsets are those of the nominal,
+unmatched circuit, under 0.01 µV, and the spread that matters is in the mismatch table above.
 
 .. image:: noise_spectrum.png
 
-The input noise density from the model at tt and ff_hot, with its contributions (model bench runs
-of ``make model``). The OTA's noise dominates above 1 Hz at every corner. ngspice gives a lone pseudo-resistor
-under 0.06 % of the 4kT·G_pr amplitude at every corner (project row pseudo_res_noise_share, at
-most 10 %), so the added term counts nothing twice. At ff_hot the junctions add 1.42 µVrms in
-quadrature, above the 1 µVrms that the noise budget books for them.
+The input noise density from the model at tt and ff_hot in the monitoring band, with its
+contributions (model bench runs of this revision, drawn by doc/plots.py). The OTA's noise
+dominates above 1 Hz at both corners. ngspice gives a lone element 6.4 to 7.1 % of the 4kT·G
+amplitude in the monitoring band (project row pseudo_res_noise_share, at most 10 %) and 4.8 to
+27 % in the diagnostic band. The model takes the larger of the two at each frequency and never
+their sum, so nothing counts twice. At ff_hot 4kT·G takes the model's noise from 3.93 to
+4.05 µVrms in the monitoring band and from 3.93 to 3.94 µVrms in the diagnostic band.
 
 Crossings
 ---------
@@ -454,59 +652,98 @@ at 1.98 V and 0 °C (passives high), ff at 1.62 V and 70 °C and 0 °C (passives
 1.62 V at 0 and 70 °C (passives typical), ss with low passives at 1.62 V and 0 °C, and ff with
 high passives at 1.98 V and 70 °C. The first run found booster_p, booster_n, the CMFB and a PMOS
 cascode out of saturation at the mixed and low-supply crossings, which the sizes above mend
-(doc/design_notes.rst).
+(Design notes, sections on booster_p, booster_n, the PMOS cascode and the CMFB pair).
 
-The present run meets every row at every crossing but two items, both listed in
-signoff/pending with three recorded attempts each in the design notes:
-
-- At fs_cold_low the gmin shift reads 25.4 % against 10 %. The two operating points of the band
-  bench differ through the 0 °C rounding floor of the OTA inputs (LR-5), while every input
-  common-mode row is met there.
-- With a 150 mV peak interferer, three times the specified one, the function bench gives 38.56 to
-  39.13 dB at the 70 °C crossings (38.56 dB at fs_hot_low). The settle device's drain junction
-  across each pseudo-resistor conducts on the interferer's negative half and raises the
-  high-pass corner towards 10 Hz. With the specified 50 mV every crossing meets the window, and
-  at ss_cold the 150 mV interferer leaves the gain at 39.990 dB (CI, project row
-  function_interferer).
-
-The worst crossing figures of the specification's rows are in the README's table. The high-pass
-corner reaches 0.750 Hz at ff, 1.62 V, 70 °C and the low-pass corner 15.4 kHz at ss, 1.62 V,
-70 °C.
+``make crossings`` did not complete on this revision. closed_loop at ss, 1.62 V, 70 °C, in its
+run at 0 °C, ran past the bench's one-minute bound while other simulations shared the cores, and
+crossings/run.py stopped on that message without writing doc/crossings.csv. The file still holds
+the crossings of the leakage pseudo-resistor from before the bias-set element, and its element
+figures do not describe the present element. The two items that it left open, a gmin shift of
+25.4 % at fs_cold_low and the gain under a 150 mV interferer at the 70 °C crossings, were findings
+on that element and have not been checked at the crossings on this one. The low-pass corner in
+that file, with the old element, reaches 15.4 kHz at ss, 1.62 V, 70 °C.
 
 Mismatch distributions
 ----------------------
 
-Extracted, CI run, 30 fixed-seed samples of transistors and capacitors at tt, ss_cold and ff_hot:
+Extracted, the signoff run of signoff/channel.toml on this revision, 30 fixed-seed samples of
+transistors and capacitors at tt, ss_cold and ff_hot:
 
-- CMRR at 50 Hz ranges from 77.3 to 119.8 dB at tt, 74.8 to 152.4 dB at ss_cold and 79.3 to
-  126.2 dB at ff_hot. 12 of the 90 samples are under the 80 dB stretch.
+- CMRR at 50 Hz ranges from 78.6 to 105.5 dB at tt, 75.4 to 100.5 dB at ss_cold and 81.1 to
+  98.8 dB at ff_hot in the monitoring band, and from 75.3 to 119.3 dB over the three corners in
+  the diagnostic band. 10 of the 90 samples in each band are under 80 dB, the monitoring band's
+  stretch. Over the three operating-point starts each sample's CMRR moves by 0.001 dB at most.
 - The OTA offset's mean ± 3σ is -0.95 to 1.24 mV at tt, and within 0.02 mV of that at the other
   two corners.
-- The closed-loop gain at 10 Hz ranges over 0.007 dB at each corner (39.962 to 39.995 dB in all),
-  and closed_loop prints each sample's Cin/Cf ratio error beside it.
-- The input common mode of one cmrr sample at ss_cold reads -22.1 mV against the ±20 mV project
-  row (signoff/pending, LR-5).
+- The closed-loop gain at 10 Hz ranges over 0.006 to 0.010 dB at each corner (39.960 to
+  40.019 dB in all), and closed_loop prints each sample's Cin/Cf ratio error beside it.
+- The well follower's offset has a sigma of 0.13 mV at each corner around a mean of -1.58 mV at
+  tt, -3.11 mV at ss_cold and -0.06 mV at ff_hot.
+- Every cmrr sample in the monitoring band keeps the OTA inputs within -0.01 to +1.6 mV of the
+  outputs.
 
 .. image:: gain_spread.png
 
 The model's gain at 10 Hz over 200 channels, each with its own four capacitors drawn with the
-kit's mismatch (seed 1) and the OTA and pseudo-resistor of tt (model, ``make records``): mean
-39.9913 dB, σ 0.0017 dB, 39.9861 to 39.9955 dB. Two channels of one chip differ by σ 0.0026 dB.
-The transistor samples above agree (39.987 to 39.994 dB at tt).
+kit's mismatch (seed 1) and the OTA and monitoring-band element of tt (model, doc/records.csv of
+this revision): mean 39.9924 dB, σ 0.0017 dB, 39.9873 to 39.9967 dB. Two channels of one chip
+differ by σ 0.0026 dB. The transistor samples at tt spread over a similar 0.008 dB, but 0.027 dB
+lower (39.961 to 39.969 dB), which is the model's offset from the transistors in the Model
+section.
 
 Long records
 ------------
 
 ``make records`` runs the model bench at every CI corner (``signoff sim signoff/channel.toml
-model``) and model/records.py computes three records that CI cannot simulate into
-doc/records.csv (model).
+model``) and model/records.py computes four records that CI cannot simulate into
+doc/records.csv (model). The present file comes from this revision's model bench runs, in both
+bands.
+
+**Linearity.** THD at 10 Hz against the peak differential input, from each band's element sweep
+by harmonic balance (dB, monitoring / diagnostic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Peak input
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold_low
+     - fs_hot_low
+   * - 1 mV
+     - -64.9 / -85.6
+     - -62.1 / -83.1
+     - -67.2 / -89.2
+     - -62.1 / -84.5
+     - -69.0 / -90.6
+   * - 2 mV
+     - -59.4 / -80.0
+     - -58.0 / -79.1
+     - -59.4 / -81.4
+     - -57.6 / -80.1
+     - -61.6 / -83.3
+   * - 3 mV
+     - -59.9 / -80.5
+     - -58.9 / -80.0
+     - -59.2 / -82.4
+     - -58.4 / -81.0
+     - -61.5 / -84.6
+   * - 5 mV
+     - -62.5 / -83.1
+     - -61.8 / -83.0
+     - -61.4 / -86.3
+     - -61.2 / -83.8
+     - -63.9 / -88.9
+
+The THD is highest near 2 mV peak in both bands, -57.6 dB at worst in the monitoring band
+(sf_cold_low) and -79.1 dB in the diagnostic band (ss_cold).
 
 **Electrode drift.** Each electrode's offset drifts for one hour at half the differential rate,
 the two in opposite directions. The charge at each OTA input gives
-Cf du/dt = Cin dv_e/dt - I_pr(u), with u the voltage across the pseudo-resistor and I_pr the
-pseudo-resistor's DC sweep at that corner, so its nonlinearity is kept. The largest output
-excursion from the common mode after one hour (mV), or the time at which an output reaches the
-±0.15 V swing:
+Cf du/dt = Cin dv_e/dt - I(u), with u the voltage across the element and I its DC sweep in the
+band at that corner, so its nonlinearity is kept. The largest output excursion from the common
+mode within the hour (mV, monitoring / diagnostic):
 
 .. list-table::
    :header-rows: 1
@@ -518,43 +755,31 @@ excursion from the common mode after one hour (mV), or the time at which an outp
      - sf_cold_low
      - fs_hot_low
    * - 1 mV/h
-     - 0.64
-     - 22.7
-     - 0.005
-     - 19.8
-     - 0.006
-   * - 3 mV/h
-     - 1.34
-     - 35.0
-     - 0.011
-     - 32.6
-     - 0.012
+     - 0.008 / 0.081
+     - 0.006 / 0.071
+     - 0.014 / 0.061
+     - 0.006 / 0.083
+     - 0.008 / 0.088
    * - 10 mV/h
-     - 3.82
-     - swing left after 25 min
-     - 0.031
-     - swing left after 27 min
-     - 0.034
-   * - 30 mV/h
-     - 11.3
-     - after 6.6 min
-     - 0.089
-     - after 6.7 min
-     - 0.10
+     - 0.074 / 0.79
+     - 0.063 / 0.71
+     - 0.071 / 0.61
+     - 0.060 / 0.81
+     - 0.081 / 0.73
    * - 100 mV/h
-     - 56.7
-     - after 1.9 min
-     - 0.30
-     - after 1.9 min
-     - 0.34
+     - 0.74 / 7.8
+     - 0.63 / 7.1
+     - 0.65 / 6.1
+     - 0.60 / 8.0
+     - 0.80 / 7.3
 
-At 0 °C G_pr is below 1 fS and the pseudo-resistors bleed almost nothing, so the outputs integrate
-a differential drift of 10 mV per hour out of their swing within half an hour. There the system
-must assert settle_n to recentre the channel, which takes about 5 ms (startup and overload
-benches). At 27 °C and above the channel follows a drift of 100 mV per hour.
+The element's conductance is set by its bias and not by leakage, so it bleeds a drift off at
+0 °C as well as at 70 °C. Every output stays within the ±0.15 V swing for the hour at every rate,
+corner and band, and the channel follows 100 mV per hour of drift without settle_n.
 
-**Electrode imbalance.** CMRR at 50 Hz with one electrode's resistance raised above 100 kΩ, with
-no mismatch in the channel (the OTA's common-mode gains as the model bench found them):
+**Electrode imbalance.** CMRR at 50 Hz in the monitoring band with one electrode's resistance
+raised above 100 kΩ, with no mismatch in the channel (the OTA's common-mode gains as the model
+bench found them):
 
 .. list-table::
    :header-rows: 1
@@ -568,15 +793,15 @@ no mismatch in the channel (the OTA's common-mode gains as the model bench found
      - 100 kΩ
    * - CMRR at tt (dB)
      - 139.9
-     - 119.8
+     - 119.9
      - 110.3
-     - 99.8
+     - 99.9
      - 90.3
-     - 79.8
+     - 79.9
 
-The other corners are within 0.5 dB of tt. The imbalance sets a bound of about 20 dB per decade,
-which stays above the channel's own worst sample (74.8 dB, ss_cold) up to about 180 kΩ, and
-the two add at worst in phase.
+The other corners are within 0.4 dB of tt. The imbalance sets a bound of about 20 dB per decade,
+which stays above the channel's own worst sample (75.3 dB, ss_cold, diagnostic band) up to about
+170 kΩ, and the two add at worst in phase.
 
 **Gain spread.** The 200-channel record above.
 
@@ -584,7 +809,8 @@ Faults
 ------
 
 Each planted fault is a patch applied to a copy, whose first lines say that it is a deliberate
-test bug, and signoff reruns the named row at every CI corner (CI run, faults check):
+test bug, and signoff reruns the named row at every CI corner (the faults check of the signoff
+run of signoff/channel.toml on this revision):
 
 .. list-table::
    :header-rows: 1
@@ -596,32 +822,41 @@ test bug, and signoff reruns the named row at every CI corner (CI run, faults ch
    * - cf_one_size_small
      - Cf drawn 16 x 16 µm for 17 x 17 µm in the channel top
      - gain_10hz
-     - caught, 41.007 to 41.038 dB at every corner
+     - not counted: the fault's runs read 40.994 to 41.069 dB at every corner, but gain_10hz has no
+       value without the fault in this run (see Results)
    * - cf_one_size_small_model
      - the same patch
      - model_gain_10hz, the model's own gain
-     - caught, 41.007 to 41.033 dB (the model reads the same lines)
+     - caught, 41.027 to 41.037 dB (the model reads the same lines)
    * - booster_n_swapped
      - booster_n's sense and reference exchanged on both instance lines of the top
      - ota_dc_gain
-     - caught, 22.5 to 35.4 dB
+     - caught, -86.2 to 34.3 dB
    * - dropped_op_options
-     - the operating-point options dropped from the configuration
+     - vntol=1e-3 dropped from the configuration's operating-point options
      - input_cm_closed_loop
-     - caught, -77.7 mV at sf_cold_low and 0 °C
+     - not caught: with ngspice's defaults the inputs stay within -1.8 to +1.3 mV of the outputs
    * - no_op_stepping
      - gmin and source stepping off
      - input_cm_closed_loop
-     - not caught: 5 of 15 runs give no value (signoff/pending)
+     - not caught: 6 of the 15 runs give no value, and 8 of the 9 that finish are outside
+       ±20 mV (-435 to +207 mV)
    * - pcas_well_on_vdd
      - a PMOS cascode's n-well on vdd in layout/draw.py
      - lvs (signoff/ota.toml)
-     - caught
+     - caught (leaf, last run)
+
+The faults check counts none of cf_one_size_small, dropped_op_options and no_op_stepping, because
+gain_10hz and input_cm_closed_loop already have no value without the fault, and signoff asks for
+all three to be listed as pending. Only no_op_stepping is in signoff/pending. dropped_op_options
+would not be caught either way, because without vntol=1e-3 ngspice solves the same operating
+point with the bias-set element.
 
 Operating point at tt
 ---------------------
 
-From the headroom bench at rest (V), schematic, CI run of signoff/headroom.toml at tt:
+From the headroom bench at rest (V), schematic, the run of signoff/headroom.toml at tt with the
+leakage pseudo-resistor, before the bias-set element. It has not been rerun since.
 
 .. list-table::
    :header-rows: 1
@@ -653,7 +888,8 @@ Layout
 The four leaves are drawn by one gdstk script, layout/draw.py, from the W and L of their netlists,
 and ``make layout`` writes build/gds/{cell}.gds. Each leaf has a configuration of its own in
 signoff/ that requires zero errors in Magic's and KLayout's DRC, an LVS match and one row on the
-leaf alone, simulated on its extracted netlist. All four end in SIGNOFF PASS.
+leaf alone, simulated on its extracted netlist. All four ended in SIGNOFF PASS in their last runs,
+which were not repeated for this revision because the leaves have not changed.
 
 .. list-table::
    :header-rows: 1
@@ -692,4 +928,3 @@ leaf alone, simulated on its extracted netlist. All four end in SIGNOFF PASS.
 .. image:: layout_booster_n.png
 
 .. image:: layout_cmfb.png
-

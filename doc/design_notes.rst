@@ -465,3 +465,90 @@ Operating-point options for the bias-set element
    same results. ``gminsteps=3`` cut it further but hung the offset bench at ss_cold in one
    mismatch sample and sent several wells samples to ngspice's transient fallback, so it was
    taken out. The configuration keeps ``gmin=1e-18 vntol=1e-3``.
+
+Well follower offset, four attempts
+   follower_offset holds each follower to 0.8 mV of |mean| + 3σ over 30 samples with a 2 nA load.
+   Each attempt was run with ``signoff sim`` of follower_offset at the five CI corners,
+   30 samples, schematic, and the cascoded ones also in a scratch copy of closed_loop at ss_cold
+   from its three starts and three pivot thresholds (``pivrel`` 1e-5, 1e-3 and 0.1), outside CI.
+
+   1. The five-transistor stage as first built: -4.60 mV at ss_cold and 0.995 mV at ff_hot.
+      Without mismatch it reads -3.69 mV at ss_cold, -1.85 mV at tt and +0.09 mV at ff_hot. The
+      diode side of its mirror sits at VDD - Vsg (0.59 V at ss_cold) and the output side at the
+      input's 0.9 V, so the pair and the mirror see about 0.3 V of Vds difference, and both
+      errors pull the output low.
+   2. nfet_01v8_lvt cascodes over the pair (gates on in), pfet_01v8_lvt cascodes over the mirror
+      (gates on the mirror's diode node), a 0.8 µA tail, two pair units of 40/20 µm and eight
+      mirror units of 128/4 µm a side: 0.70 to 0.74 mV at worst over the five corners, and the
+      wells rows met in a full ``signoff run`` of signoff/channel.toml. In that run, though, the
+      start rows failed: gain_start 0.0186 dB at ss_cold and cmrr_start 32.3 dB at ss_cold. The
+      three starts reach one operating point (within 0.2 µV on every node but the idle settle
+      amplifier's 0.36 mV), yet the AC gain reads 39.966, 39.972, 39.990, 39.997 or 40.015 dB
+      with the start and the pivot threshold. With either cascode pair alone the spread stays, and
+      with neither it goes, as it does with an ideal follower of gain 1e6 in its place (40.015 dB
+      from every start) or with gmin at 1e-15. The cascoded output node, about 1e-12 S before the
+      loop closes, leaves the channel's AC matrix too ill-conditioned for the solver at the
+      project's gmin of 1e-18. Not kept.
+   3. The same with short cascodes (40/0.5 and 16/1 µm, or 10/0.15 and 4/0.35 µm), to lower
+      their gain: 0.74 mV with one closed_loop pivot threshold still off by 0.025 dB, or a
+      sigma of 2.8 mV at ss_cold with the shortest ones. Not kept.
+   4. The five-transistor stage again, with two pair units of 40/20 µm a side (1600 µm², in an
+      isolated p-well on tail) and a mirror of four strings of three 32/16 µm units a side
+      (6144 µm², W/L of 8/3), at the same 125 nA: sigma 0.13 mV, and the diode side now sits
+      near the output at ff_hot, where the junctions leak most, so the 3σ band there runs from
+      -0.46 to +0.35 mV. The mean is still -3.1 mV at ss_cold, -1.6 mV at tt and -2.2 mV at
+      fs_hot_low (3σ bands down to -3.51, -1.99 and -2.60 mV), so the row stays listed. The closed_loop scratch deck gives 39.964 dB from every start and pivot
+      threshold. Kept.
+
+   At 0 and 27 °C the junction across which the offset lies conducts a thousandth or less of
+   its 70 °C value, so the offset there moves the element's DC by well under a millivolt. The
+   fs_hot_low figure is a 70 °C one, and the wells bench, which runs at ff_hot alone, does not
+   see it.
+
+   follower_offset loads the follower with 2 nA. In the channel the well draws only the first
+   stage of the element's gate loop, 68 pA in the diagnostic band and 430 pA in the monitoring
+   band at ff_hot (scratch operating point of the band deck, outside CI), so there the follower
+   sits 1.22 and 1.01 mV above its input, and the bench's 2 nA hides about 1.2 mV of that at
+   ff_hot. With 70 pA in the bench the kept follower reads +1.32 mV at ff_hot, -0.68 mV at
+   fs_hot_low, -0.34 mV at tt and -1.89 mV at ss_cold without mismatch. Those 1.2 mV across the
+   input diffusion's junction are the systematic part of the DC that the wells bench leaves
+   across the diagnostic element (about 11 mV). Longer mirror strings move the whole set by a
+   few tenths of a millivolt: the spread over the supply range stays about 2 mV at 70 °C.
+
+Diagnostic reference at nine units
+   With the fifteen-unit reference the diagnostic band's G sat at 66 to 81 fS, well under the
+   band's ceiling, and the junction of the element's input diffusion (about 1.6 pS at 70 °C)
+   turned each 0.1 mV of follower offset into 2 mV across the element. Shorter stacks raise the
+   diagnostic G. Each stack below was run with the last follower of the section above, band at
+   the five CI corners and wells at ff_hot in the diagnostic band with 30 samples (leaves
+   extracted): nine and ten units with ``signoff sim``, eight units in a whole ``signoff run`` of
+   signoff/channel.toml. The fifteen-unit figures are those of the clean-clone CI run of the
+   previous revision, with its five-transistor follower of 800 µm².
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Units
+        - band, diagnostic f_HP
+        - wells, f_HP
+        - wells, DC across an element
+      * - 15 (as first built)
+        - 15.9 to 19.2 mHz
+        - 15.4 to 22.3 mHz
+        - up to 31.9 mV
+      * - 8
+        - 31.6 to 41.6 mHz
+        - 34.6 to 50.6 mHz, over the 50 mHz ceiling
+        - up to 12.8 mV
+      * - 9 (kept)
+        - 28.2 to 35.3 mHz
+        - 29.1 to 43.1 mHz
+        - 7.4 to 16.4 mV
+      * - 10
+        - 25.1 to 31.3 mHz
+        - 25.4 to 38.4 mHz
+        - 6.5 to 16.6 mV
+
+   Nine units keep both windows with the wells' junctions counted. The DC across the element
+   is positive in every sample, about 11 mV on average with a sigma of 2 mV, so most of it is
+   not the followers' mismatch. wells_element_dc stays listed. The monitoring band is unchanged.

@@ -248,10 +248,13 @@ figures in the last column are from the CI run unless another run is named.
      - The element's conductance is set by a bias current, and its current is K·tanh(v/2UT),
        odd in the voltage across it (AR-1, AR-4).
      - thd at ff_hot in each band over five whole periods (rows thd_monitoring,
-       thd_diagnostic, thd_gain_*, thd_drift_*): -58.75 dB in the monitoring band and -85.73 dB in the diagnostic band, 39.993 and 39.997 dB of gain, and the inputs' common mode moving 0.035 and 0.011 mV over the window. The monitoring band misses the -60 dB stretch. The model's linearity
-       record (doc/records.csv) covers 0.5 to 5 mV at every corner in both bands, and its
-       figure at ff_hot is held to the bench's by thd_model_monitoring (±1.5 dB) and
-       thd_model_diagnostic (±6 dB).
+       thd_diagnostic, thd_gain_*, thd_drift_*): -58.74 dB in the monitoring band and
+       -80.99 dB in the diagnostic band, 39.993 and 39.997 dB of gain, and the inputs' common
+       mode moving 0.034 and 0.011 mV over the window. The monitoring band misses the -60 dB
+       stretch. The model's linearity record (doc/records.csv) covers 0.5 to 5 mV at every
+       corner in both bands (worst -57.6 dB monitoring and -79.1 dB diagnostic, at 2 mV), and
+       its figure at ff_hot is held to the bench's by thd_model_monitoring (±1.5 dB, -0.43 dB)
+       and thd_model_diagnostic (±6 dB, -1.64 dB).
    * - TR-2
      - The input-side n-wells leak to the substrate through a junction that neither the pfet
        model nor the extraction makes: 42 fA for 15 µm² at 70 °C, which put f_HP at 0.98 to
@@ -261,33 +264,45 @@ figures in the last column are from the CI run unless another run is named.
        substrate draws from the follower.
      - wells bench: the channel top with a ps2nw junction of 144 µm² and 80 µm on each
        input-side well (the planned well of the element's input side), 30 samples at ff_hot in
-       each band. Monitoring band: f_HP 0.281 to 0.409 Hz and at most 2.3 mV across an element. Diagnostic band: f_HP 15.4 to 22.3 mHz, but up to 31.9 mV across an element and 28.1 mV of input common-mode error, from the five-transistor follower's offset across the input diffusion's junction (listed, see AR-2)
+       each band. Monitoring band: f_HP 0.278 to 0.427 Hz and at most 1.9 mV across an
+       element. Diagnostic band: f_HP 29.1 to 43.1 mHz and 8.4 to 14.4 mV of input common-mode
+       error (met), but 7.4 to 16.4 mV across an element against ±10 mV (listed, see AR-2).
    * - TR-3
      - f_HP spanned 0.19 mHz to 0.75 Hz, neither ECG band, and 10 mV/h of electrode drift took
        an output out of its swing in 25 min at 0 °C.
      - no usable band over temperature
      - Two bands selected by hp_mode: diagnostic 5 to 50 mHz, monitoring 0.2 to 0.53 Hz.
      - band in both bands at every CI corner (hp_window_monitoring, hp_window_diagnostic, and
-       hp_corner for both): monitoring 0.281 to 0.391 Hz, diagnostic 15.9 to 19.2 mHz, gmin shift under 0.002 %, and the low-pass corner 16.2 kHz or more. The cold operating point no longer rests on rounding: the start rows read 0. Drift record in both bands: 10 mV/h stays inside the
-       swing for an hour at every corner (peak output 0.06 to 0.11 mV monitoring, 1.0 to
-       1.5 mV diagnostic; model, doc/records.csv).
+       hp_corner for both): monitoring 0.279 to 0.389 Hz, diagnostic 28.2 to 35.3 mHz, gmin
+       shift under 0.002 %, and the low-pass corner 16.2 kHz or more. The cold operating point
+       no longer rests on rounding: the start rows read 0 (cmrr_start 0.001 dB). Drift record
+       in both bands: 10 mV/h stays inside the swing for an hour at every corner (model,
+       doc/records.csv).
    * - AR-1
      - The settle device's drain on the output sat in a well on the input: a zero-biased junction
        of 1.62 pS across Cf at 70 °C, which no replica can subtract.
      - blocks both bands at 70 °C
      - The settle device now sits in the driven well with the element's input-side device, so
        its junction on the output reaches the follower and not the input.
-     - band and thd at ff_hot as above; settle (35.7 to 55.5 MΩ, 0.80 nA or more at 150 mV), startup and overload in the CI
-       run, startup also in the diagnostic band (startup_diagnostic).
+     - band and thd at ff_hot as above; settle (35.7 to 55.5 MΩ, 0.80 nA or more at 150 mV),
+       startup (3.3 to 4.8 ms, both bands) and overload, startup also in the diagnostic band
+       (startup_diagnostic).
    * - AR-2
      - In the diagnostic band at 70 °C a driven well passes 1.62 pS times its follower's
        offset, so the follower's 3σ offset must stay near 0.6 to 1 mV, and the two sides'
        followers must match.
      - blocks the diagnostic band at 70 °C
-     - Followers with an 800 µm² input pair a side, cascodes and a degenerated mirror; the
-       element's input-side device and the settle device share one diffusion on the input.
-     - follower_offset, 30 samples (the five-transistor follower reads 0.995 mV at ff_hot and 4.60 mV at ss_cold against 0.8 mV, listed; a two-stage follower met 0.56 mV but left the 0 °C operating point unsolved, design notes). wells bench in the diagnostic band at
-       ff_hot: up to 31.9 mV against ±10 mV (listed). The monitoring band stays within 2.3 mV
+     - Five-transistor followers with a 1600 µm² input pair a side in a p-well on their tail
+       and a 6144 µm² mirror whose diode sits near the output at ff_hot; the element's
+       input-side device and the settle device share one diffusion on the input. The
+       diagnostic reference at nine units puts G at 101 to 129 fS over the CI corners (model
+       bench), 113 to 119 fS at 70 °C.
+     - follower_offset, 30 samples: 0.46 mV at ff_hot, but -3.51 mV at ss_cold and -1.99 mV at
+       tt against 0.8 mV (listed). Four attempts are in the design notes, among them a
+       cascoded follower that met 0.74 mV at every corner and was set aside because the
+       channel's AC solution then depended on the solver's pivoting. wells bench in the
+       diagnostic band at ff_hot: up to 16.4 mV against ±10 mV (listed), mostly a systematic
+       +11 mV. The monitoring band stays within 1.9 mV.
    * - AR-3
      - A replica that set the element's well would need about 0.3 V between well and source,
        and the input-side junction would then leak 64 fA.
@@ -301,7 +316,11 @@ figures in the last column are from the CI run unless another run is named.
      - The two halves are alike, each gate referenced to its own outer terminal, so the current
        is odd. Rows from the element's DC sweep at every corner (model bench):
        element_h3_* at most 1 and element_rectified_* at most 1.
-     - Third harmonic 0.16 of its limit at worst (monitoring, ff_hot) and 0.010 in the diagnostic band. Rectified current 0.57 of its limit in the monitoring band, but 1.30 (ff_hot) and 1.37 (fs_hot_low) in the diagnostic band, where the junction of the element's middle diffusion outweighs its 4 to 6 fA (listed, three attempts in the design notes)
+     - Third harmonic 0.16 of its limit at worst (monitoring, ff_hot) and 0.017 in the
+       diagnostic band. Rectified current 0.57 of its limit in the monitoring band, but 1.20
+       (ff_hot) and 1.27 (fs_hot_low) in the diagnostic band, where the junction of the
+       element's middle diffusion outweighs its K (listed, three attempts in the design
+       notes).
    * - AR-5
      - The thd bench cannot reach a steady state, and both bands on every row with the faults
        on closed_loop would take CI past 30 minutes.
@@ -314,5 +333,4 @@ figures in the last column are from the CI run unless another run is named.
 The earlier rows DR-1, DR-2 and LR-5 name figures of the leakage pseudo-resistor. With the
 bias-set element the inputs' operating point no longer rests on rounding at 0 °C: the start rows
 read 0 at every corner, the gmin shift is under 0.002 %, and the largest input common-mode error
-of the operating-point benches is 18.9 mV (band, diagnostic band at ff_hot, from the follower's
-offset).
+of the operating-point benches is 14.4 mV (wells, diagnostic band at ff_hot, 30 samples).

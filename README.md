@@ -27,51 +27,51 @@ overload.
 
 ## Results
 
-Every figure below is from a clean-clone run of `.ci/run`, `signoff run` on each configuration in
-signoff/ (the values of signoff/channel.toml are in build/signoff/channel/spec/values.csv after a
-run). In signoff/channel.toml the four drawn leaves (ota, booster_p, booster_n, cmfb) are simulated
-from their extracted layout, and the bias, the feedback elements with their bias and well
-followers, and the capacitors from their schematic netlists under ip/, with junction areas and
-estimated wire capacitance. The CI corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C),
-ff_hot (ff, 1.98 V, 70 °C) and two crossings of the ranges kept as corners, sf_cold_low (sf,
-1.62 V, 0 °C) and fs_hot_low (fs, 1.62 V, 70 °C). Rows that the band moves run in both bands;
-the table gives the monitoring band unless it names the diagnostic one. `make crossings` was not
-run again with the bias-set element, so doc/crossings.csv still holds the previous
-pseudo-resistor's crossings (listed in signoff/pending).
+Every figure below is from one `signoff run signoff/channel.toml` of this revision (the row
+values are in build/signoff/channel/spec/values.csv after a run). The four drawn leaves (ota,
+booster_p, booster_n, cmfb) are simulated from their extracted layout, and the bias, the feedback
+elements with their bias and well followers, and the capacitors from their schematic netlists
+under ip/, with junction areas and estimated wire capacitance. The CI corners are tt (1.8 V,
+27 °C), ss_cold (ss, 1.62 V, 0 °C), ff_hot (ff, 1.98 V, 70 °C) and two crossings of the ranges
+kept as corners, sf_cold_low (sf, 1.62 V, 0 °C) and fs_hot_low (fs, 1.62 V, 70 °C). Rows that the
+band moves run in both bands. The table gives the monitoring band unless it names the diagnostic
+one.
 
 | Row | Specification | tt | Worst CI corner |
 |---|---|---|---|
-| Closed-loop gain at 10 Hz | 40 dB ±0.3 dB | 39.965 dB | 39.961 dB, sf_cold_low |
-| Closed-loop gain at 10 Hz, diagnostic band | 40 dB ±0.3 dB | 39.983 dB | 39.981 dB, ss_cold |
+| Closed-loop gain at 10 Hz, 0 to 70 °C | 40 dB ±0.3 dB | 39.965 dB | 39.961 dB, sf_cold_low 27 °C |
+| Closed-loop gain at 10 Hz, diagnostic band | 40 dB ±0.3 dB | 39.980 dB | 39.979 dB, ss_cold 27 °C |
 | Transient gain at 10 Hz, every corner | 40 dB ±0.3 dB | 39.989 dB | 39.984 dB, sf_cold_low |
-| OTA DC gain | ≥ 85 dB | 111 dB | 105.6 dB, sf_cold_low 0 °C |
-| Input noise, 0.5 to 250 Hz (.noise) | ≤ 8 µVrms (stretch 4) | 3.81 µVrms | 4.00 µVrms, ff_hot (diagnostic 4.02) |
-| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | | 73.0 dB, ss_cold (diagnostic band) |
-| Input offset, mean ± 3σ of 30 samples | ±3 mV | | 1.25 mV, ss_cold |
-| High-pass corner, monitoring band | 0.2 to 0.53 Hz (≤ 1 Hz) | 0.299 Hz | 0.281 to 0.391 Hz |
-| High-pass corner, diagnostic band | 5 to 50 mHz (≤ 1 Hz) | 15.9 mHz | 15.9 to 19.2 mHz |
-| Low-pass corner | ≥ 250 Hz | 18.1 kHz | 16.2 kHz, ss_cold |
-| THD at 10 Hz, 3 mV peak, ff_hot | ≤ -40 dB (goal -60) | | -58.8 dB monitoring, -85.7 dB diagnostic |
+| OTA DC gain | ≥ 85 dB | 111.0 dB | 105.6 dB, sf_cold_low 0 °C |
+| Input noise, 0.5 to 250 Hz (.noise) | ≤ 8 µVrms (stretch 4) | 3.89 µVrms | 4.12 µVrms, ff_hot (diagnostic 4.15) |
+| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 78.6 dB | 75.3 dB, ss_cold (diagnostic band) |
+| Input offset, mean ± 3σ of 30 samples | ±3 mV | 1.24 mV | 1.25 mV, ss_cold |
+| High-pass corner, monitoring band | 0.2 to 0.53 Hz (≤ 1 Hz) | 0.301 Hz | 0.279 to 0.389 Hz |
+| High-pass corner, diagnostic band | 5 to 50 mHz (≤ 1 Hz) | 28.2 mHz | 28.2 to 35.3 mHz |
+| Low-pass corner | ≥ 250 Hz | 17.9 kHz | 16.2 kHz, ss_cold |
+| THD at 10 Hz, 3 mV peak, ff_hot | ≤ -40 dB (goal -60) | | -58.7 dB monitoring, -81.0 dB diagnostic |
 | Supply current | ≤ 40 µA at tt | 25.0 µA | |
-| Signal loop phase margin | ≥ 60° | | 114.9°, sf_cold_low |
-| CMFB loop phase margin | ≥ 45° | | 77.5°, ff_hot |
-| Booster loops, NMOS / PMOS cascodes | ≥ 45° | | 70.7° / 79.4° |
-| Start-up, power-on to settled outputs | ≤ 50 ms | | 5.25 ms, ss_cold (both bands) |
-| Model minus transistors, gain at 10 Hz | ±0.1 dB | +0.028 dB | +0.028 dB, tt |
+| Signal loop phase margin | ≥ 60° | 115.9° | 114.3°, ss_cold |
+| CMFB loop phase margin | ≥ 45° | 80.2° | 77.9°, ff_hot |
+| Booster loops, NMOS / PMOS cascodes | ≥ 45° | 71.7° / 80.6° | 71.0° / 79.4° |
+| Start-up, power-on to settled outputs | ≤ 50 ms | 4.03 ms | 4.83 ms, fs_hot_low (both bands) |
+| Model minus transistors, gain at 10 Hz | ±0.1 dB | +0.028 dB | -0.026 to +0.028 dB |
 
 hp_mode switched while a 2 mV peak tone runs keeps the outputs within 110 mV of their common
 mode and returns the gain to 39.987 to 39.997 dB. The elements' bias, gate loops and well
-followers draw 0.30 to 0.35 µA. The wells bench, which adds each input-side n-well's junction to
-the substrate at its planned 144 µm² and 80 µm, keeps f_HP inside both windows over 30 samples
-at ff_hot, and within 2.3 mV across each element in the monitoring band, but lets up to 31.9 mV
-stand across an element in the diagnostic band, where the well follower's offset (4.6 mV of
-|mean| + 3σ at ss_cold, 1.0 mV at ff_hot against its 0.8 mV row) lies across a 1.6 pS junction
-beside 66 to 81 fS of element. The element's rectified current in the diagnostic band at 70 °C is
-1.30 to 1.37 times its limit (model). These misses, the two option faults and the crossings are in
-signoff/pending with their reasons. The model's linearity record gives -57.6 dB at worst in the
-monitoring band (2 mV peak, sf_cold_low) and -84.2 dB in the diagnostic band, and 10 mV/h of
-electrode drift stays inside the swing for an hour at every corner in both bands
-(doc/records.csv).
+followers draw 0.30 to 0.36 µA. The wells bench adds each input-side n-well's junction to the
+substrate at its planned 144 µm² and 80 µm and takes 30 samples at ff_hot. It keeps f_HP inside
+both windows (0.278 to 0.427 Hz and 29.1 to 43.1 mHz) and the inputs within 14.4 mV of the
+outputs, and leaves at most 1.9 mV across an element in the monitoring band. In the diagnostic
+band it leaves 7.4 to 16.4 mV across an element against ±10 mV. Most of that is systematic: in
+the channel each well follower sits about 1.2 mV above its input at ff_hot, where its bench, with
+a heavier load, reads 0.46 mV of |mean| + 3σ. The follower's row also misses at ss_cold
+(-3.51 mV against 0.8 mV), and the element's rectified current in
+the diagnostic band at 70 °C is 1.20 to 1.27 times its limit (model). These misses, the two
+operating-point option faults and the crossings are in signoff/pending with their reasons. The
+model's linearity record gives -57.6 dB at worst in the monitoring band (2 mV peak, sf_cold_low)
+and -79.1 dB in the diagnostic band, and 10 mV/h of electrode drift stays inside the swing for an
+hour at every corner in both bands (doc/records.csv).
 
 Each drawn leaf also has a configuration of its own (signoff/ota.toml, booster_p.toml,
 booster_n.toml, cmfb.toml), which requires zero errors in Magic's and KLayout's DRC, an LVS
@@ -98,7 +98,7 @@ signoff/channel.toml ends in SIGNOFF OPEN, and signoff/pending lists every item 
 open with its reason.
 
 ```
-make demo      # function bench at typical: prints the transient gain at 10 Hz
+make demo      # draws the leaves, then the function bench at typical prints the gain at 10 Hz
 make test      # pytest, the layout, then signoff run on every configuration in signoff/
 ```
 
