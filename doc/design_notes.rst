@@ -552,3 +552,23 @@ Diagnostic reference at nine units
    Nine units keep both windows with the wells' junctions counted. The DC across the element
    is positive in every sample, about 11 mV on average with a sigma of 2 mV, so most of it is
    not the followers' mismatch. wells_element_dc stays listed. The monitoring band is unchanged.
+
+Runs and tools
+--------------
+
+closed_loop's time bound under load
+   A whole ``signoff run`` of signoff/channel.toml started beside a crossings sweep (a load of
+   about 30 on eight cores) lost 11 of the 15 closed_loop runs at set temperatures to the bench's
+   one-minute bound, and so gain_10hz and input_cm_closed_loop had no value. Alone under a whole
+   run's load those runs, with their start reruns, took 11 to 58 s. The bound is now two
+   minutes, and whole runs are not started beside other simulations.
+
+Crossings sweep stopped by one time-out
+   crossings/run.py raised an error on the line with which signoff reports a run that passed its
+   time bound, and the whole sweep stopped without writing doc/crossings.csv. Such a line is now a
+   row with no value and its reason, and the runner's tests cover it.
+
+make plots stopped at the model bench
+   ``signoff sim`` of the model bench exits 1 when one of its rows is missed
+   (element_rectified_diagnostic), so make stopped before model/records.py. The model target now
+   goes on, and records.py fails by itself on a missing or garbled file of the run.
