@@ -108,8 +108,8 @@ leaves into build/gds/, and `make layout-images` renders them to doc/ with KLayo
 (`$PYTHON_EXE`). `make tables` reruns the gm/ID sweeps, `make sizes` prints every device's size
 with its reason and rewrites design/sizes.csv, `make <bench>` runs one bench at every corner (for
 example `make loop_boost`; `make headroom` runs signoff/headroom.toml), `make crossings` runs each
-block's shortest bench at the crossings of the ranges into doc/crossings.csv (about an hour on
-eight cores, not in CI), `make model` runs the model bench at every corner, `make records` then
+block's shortest bench at the crossings of the ranges into doc/crossings.csv (17 minutes on
+eight cores with two runs at once, `crossings/run.py --jobs 2`; not in CI), `make model` runs the model bench at every corner, `make records` then
 computes the model's long records into doc/records.csv (not in CI), and `make plots` redraws the
 datasheet's plots from the band, function and model benches, the records and the GDS. .ci/run
 installs what is missing and runs `make test` with an empty HOME.
