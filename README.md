@@ -27,8 +27,9 @@ overload.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/channel.toml` of this revision (the row
-values are in build/signoff/channel/spec/values.csv after a run). The four drawn leaves (ota,
+Every figure below is from a clean-clone run of `.ci/run` at commit 7a4fd93 (the netlists of this
+revision), through its `signoff run signoff/channel.toml` (the row values are in
+build/signoff/channel/spec/values.csv after a run). The four drawn leaves (ota,
 booster_p, booster_n, cmfb) are simulated from their extracted layout, and the bias, the feedback
 elements with their bias and well followers, and the capacitors from their schematic netlists
 under ip/, with junction areas and estimated wire capacitance. The CI corners are tt (1.8 V,
@@ -49,7 +50,7 @@ one.
 | High-pass corner, monitoring band | 0.2 to 0.53 Hz (≤ 1 Hz) | 0.301 Hz | 0.279 to 0.389 Hz |
 | High-pass corner, diagnostic band | 5 to 50 mHz (≤ 1 Hz) | 28.2 mHz | 28.2 to 35.3 mHz |
 | Low-pass corner | ≥ 250 Hz | 17.9 kHz | 16.2 kHz, ss_cold |
-| THD at 10 Hz, 3 mV peak, ff_hot | ≤ -40 dB (goal -60) | | -58.7 dB monitoring, -81.0 dB diagnostic |
+| THD at 10 Hz, 3 mV peak, ff_hot | ≤ -40 dB (goal -60) | | -58.7 dB monitoring, -80.8 dB diagnostic |
 | Supply current | ≤ 40 µA at tt | 25.0 µA | |
 | Signal loop phase margin | ≥ 60° | 115.9° | 114.3°, ss_cold |
 | CMFB loop phase margin | ≥ 45° | 80.2° | 77.9°, ff_hot |
@@ -114,12 +115,11 @@ computes the model's long records into doc/records.csv (not in CI), and `make pl
 datasheet's plots from the band, function and model benches, the records and the GDS. .ci/run
 installs what is missing and runs `make test` with an empty HOME.
 
-A clean-clone run of `.ci/run` on eight cores took about 35 minutes: the channel's rows 11 minutes
-and its faults 20 minutes, most of that the no_op_stepping runs that stop at closed_loop's time
-bound, which was then three minutes. The bound is now one minute (a normal closed_loop run takes
-13 to 20 s under CI's load), which should bring CI to about 25 minutes; that figure has not been
-measured yet. In the same run a process of an earlier attempt stopped eight cmrr runs, so its CMRR
-figures come from the other 172 runs.
+A clean-clone run of `.ci/run` at commit 7a4fd93 took 27 minutes on eight cores with an empty
+HOME: the channel's rows 13 minutes, its faults 13 minutes (most of that the closed_loop runs of
+the no_op_stepping fault that stop at the bench's two-minute bound), and the virtual environment,
+pytest, the layout, the four leaves and the headroom configuration about a minute together. The same run ends in SIGNOFF PASS for the four leaves
+and signoff/headroom.toml and in SIGNOFF OPEN for signoff/channel.toml.
 
 ## Layout of the repository
 
