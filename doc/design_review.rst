@@ -249,8 +249,8 @@ figures in the last column are from the CI run unless another run is named.
        odd in the voltage across it (AR-1, AR-4).
      - thd at ff_hot in each band over five whole periods (rows thd_monitoring,
        thd_diagnostic, thd_gain_*, thd_drift_*): -58.74 dB in the monitoring band and
-       -80.99 dB in the diagnostic band, 39.993 and 39.997 dB of gain, and the inputs' common
-       mode moving 0.034 and 0.011 mV over the window. The monitoring band misses the -60 dB
+       -80.75 dB in the diagnostic band, 39.993 and 39.997 dB of gain, and the inputs' common
+       mode moving 0.034 and 0.012 mV over the window. The monitoring band misses the -60 dB
        stretch. The model's linearity record (doc/records.csv) covers 0.5 to 5 mV at every
        corner in both bands (worst -57.6 dB monitoring and -79.1 dB diagnostic, at 2 mV), and
        its figure at ff_hot is held to the bench's by thd_model_monitoring (±1.5 dB, -0.43 dB)
@@ -328,7 +328,7 @@ figures in the last column are from the CI run unless another run is named.
      - thd runs at ff_hot in each band over a fixed window from the model's averaged balance;
        the start rows and the faults stay in the monitoring band, and the diagnostic runs of
        closed_loop, noise and cmrr skip the start reruns.
-     - See the README for the clean-clone CI time
+     - Clean-clone .ci/run at 7a4fd93: 27 minutes on eight cores (README).
 
 The earlier rows DR-1, DR-2 and LR-5 name figures of the leakage pseudo-resistor. With the
 bias-set element the inputs' operating point no longer rests on rounding at 0 °C: the start rows
