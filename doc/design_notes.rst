@@ -497,8 +497,9 @@ Well follower offset, four attempts
       (6144 µm², W/L of 8/3), at the same 125 nA: sigma 0.13 mV, and the diode side now sits
       near the output at ff_hot, where the junctions leak most, so the 3σ band there runs from
       -0.46 to +0.35 mV. The mean is still -3.1 mV at ss_cold, -1.6 mV at tt and -2.2 mV at
-      fs_hot_low (3σ bands down to -3.51, -1.99 and -2.60 mV), so the row stays listed. The closed_loop scratch deck gives 39.964 dB from every start and pivot
-      threshold. Kept.
+      fs_hot_low (3σ bands down to -3.51, -1.99 and -2.60 mV), so the row stays listed. The
+      closed_loop scratch deck gives 39.964 dB from every start and pivot threshold, and the
+      clean-clone CI run reads gain_start 0 dB and cmrr_start 0.001 dB. Kept.
 
    At 0 and 27 °C the junction across which the offset lies conducts a thousandth or less of
    its 70 °C value, so the offset there moves the element's DC by well under a millivolt. The
