@@ -52,7 +52,7 @@ FIGURES = re.compile(r"^(\w+) (\S+)((?: \w+=\S+)*): (.*)$")
 PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
 ERROR = re.compile(r"(?<!\w)error(?!\w)", re.IGNORECASE)
 # signoff's account of a run that gave no figures, in place of them
-NO_VALUE = re.compile(r"had not finished after|\d+ of \d+ runs failed|(?<!\w)error(?!\w)", re.IGNORECASE)
+NO_VALUE = re.compile(r"had not finished after|\d+ of \d+ runs failed", re.IGNORECASE)
 
 
 class CrossingError(Exception):
@@ -93,7 +93,7 @@ def parse_figures(bench, text):
             continue
         where = (match.group(2) + match.group(3)).strip()
         pairs = PAIR.findall(match.group(4))
-        if not pairs and NO_VALUE.search(match.group(4)):
+        if not pairs and (NO_VALUE.search(match.group(4)) or ERROR.search(match.group(4))):
             rows.append((where, "", f"no value: {match.group(4)[:150]}"))
             continue
         if not pairs:
