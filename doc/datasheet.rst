@@ -273,7 +273,8 @@ leaves the inputs 10.8 mV above the outputs at ff_hot and 6.4 mV below them at f
 1.3 mV in the monitoring band.
 
 The mismatch rows take 30 fixed-seed samples of transistors and capacitors at tt, ss_cold and
-ff_hot (extracted, the clean-clone CI run of this revision).
+ff_hot (extracted, the clean-clone CI run of this revision). sf_cold_low and fs_hot_low are not
+sampled, and CMRR reads lower at sf_cold_low than at these three corners.
 
 .. list-table::
    :header-rows: 1
@@ -643,8 +644,8 @@ high passives at 1.98 V and 70 °C. The first run found booster_p, booster_n, th
 cascode out of saturation at the mixed and low-supply crossings, which the sizes above mend
 (Design notes, sections on booster_p, booster_n, the PMOS cascode and the CMFB pair).
 
-On this revision (crossings, ``make crossings``, leaves extracted as in CI) every row that these
-benches feed holds at all ten crossings but one:
+On this revision (crossings, ``make crossings``, leaves extracted as in CI, no mismatch) every row
+that these benches feed holds at all ten crossings but one:
 
 .. list-table::
    :header-rows: 1
@@ -680,7 +681,9 @@ The one miss is gain_start at ss, 1.98 V, 0 °C: 0.0248 dB between the three ope
 against 0.01 dB. The starts reach one operating point (input common mode within 0.1 µV), and the
 AC gain reads 40.016 or 39.991 dB, the solver's pivot ambiguity that the Design notes describe
 under the well follower's offset. It is listed in signoff/pending. The noise stretch row (4 µVrms)
-misses at five hot or high-passive crossings, up to 4.14 µVrms.
+misses at five hot or high-passive crossings, up to 4.14 µVrms. With mismatch the monitoring
+corner at ss, 1.62 V, 0 °C with low passives can rise above 0.53 Hz, though not to the
+specification's 1 Hz.
 
 Mismatch distributions
 ----------------------
@@ -819,8 +822,8 @@ bench found them):
      - 79.9
 
 The other corners are within 0.4 dB of tt. The imbalance sets a bound of about 20 dB per decade,
-which stays above the channel's own worst sample (75.3 dB, ss_cold, diagnostic band) up to about
-170 kΩ, and the two add at worst in phase.
+which stays above the worst sample of the mismatch run (75.3 dB, ss_cold, diagnostic band) up to
+about 170 kΩ, and the two add at worst in phase.
 
 **Gain spread.** The 200-channel record above.
 

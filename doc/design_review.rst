@@ -83,14 +83,13 @@ First review
      - vref_n comes from lvt followers of the two OTA inputs, so the input devices' drains follow
        the inputs' common mode and keep about 0.27 V of Vds. Booster pairs have 20 µm² or more.
        The function bench carries a 50 mV interferer.
-     - cmrr with 30 samples at tt, ss_cold and ff_hot. CI: worst sample 74.8 dB (ss_cold),
-       77.3 dB at tt. (Before the bench's drive was corrected, sim printed 69.3 dB for what was
-       63.3 dB.) The function bench at ss_cold with interferers of 0 and 150 mV peak (project row
-       function_interferer). CI: 39.991 dB and 39.990 dB. crossings: at the hot crossings the
-       150 mV interferer gives 38.6 to 39.1 dB, 50 mV holds. Three attempts on the pseudo-resistor
-       held the hot crossings and each broke a 0 °C row (design notes), so it is listed in
-       signoff/pending as out of reach. The model's imbalance record puts the CMRR from 100 kΩ
-       of electrode imbalance at 79.8 dB (make records).
+     - cmrr with 30 samples at tt, ss_cold and ff_hot. CI: worst sample 75.3 dB (ss_cold,
+       diagnostic band), 78.6 dB at tt. sf_cold_low is not sampled and reads lower.
+       (Before the bench's drive was corrected, sim printed 69.3 dB for what was 63.3 dB.) The
+       function bench at ss_cold with interferers of 0 and 150 mV peak (project row
+       function_interferer). CI: 39.982 dB and 39.993 dB. crossings: 39.991 to 39.996 dB at
+       150 mV peak. The model's imbalance record puts the CMRR from 100 kΩ of electrode
+       imbalance at 79.5 dB or more (make records).
    * - DR-7
      - A strong settle switch is below threshold at ss_cold, or moves the feedback pole below
        the crossover.

@@ -7,9 +7,9 @@ four cascodes of the OTA are gain-boosted, which keeps the open-loop gain above 
 closed-loop gain within ±0.3 dB at every corner. The feedback element's conductance is set by a
 bias current, not by leakage, so the high-pass corner holds over temperature in either of two ECG
 bands that hp_mode selects: the diagnostic band (5 to 50 mHz) and the monitoring band (0.2 to
-0.53 Hz). A differential-difference CMFB holds the outputs at vcm, and one 1 µA reference sets
-every bias. A fast-settle input (settle_n) brings the input common mode in after power-up or an
-overload.
+0.53 Hz), both held at every corner and crossing without mismatch. A differential-difference
+CMFB holds the outputs at vcm, and one 1 µA reference sets every bias. A fast-settle input
+(settle_n) brings the input common mode in after power-up or an overload.
 
 ```
  inp --||Cin 60p--+---------------------------+
@@ -35,8 +35,8 @@ elements with their bias and well followers, and the capacitors from their schem
 under ip/, with junction areas and estimated wire capacitance. The CI corners are tt (1.8 V,
 27 °C), ss_cold (ss, 1.62 V, 0 °C), ff_hot (ff, 1.98 V, 70 °C) and two crossings of the ranges
 kept as corners, sf_cold_low (sf, 1.62 V, 0 °C) and fs_hot_low (fs, 1.62 V, 70 °C). Rows that the
-band moves run in both bands. The table gives the monitoring band unless it names the diagnostic
-one.
+band moves run in both bands. The mismatch rows (CMRR and offset) take their 30 samples at tt,
+ss_cold and ff_hot only. The table gives the monitoring band unless it names the diagnostic one.
 
 | Row | Specification | tt | Worst CI corner |
 |---|---|---|---|
@@ -45,7 +45,7 @@ one.
 | Transient gain at 10 Hz, every corner | 40 dB ±0.3 dB | 39.989 dB | 39.984 dB, sf_cold_low |
 | OTA DC gain | ≥ 85 dB | 111.0 dB | 105.6 dB, sf_cold_low 0 °C |
 | Input noise, 0.5 to 250 Hz (.noise) | ≤ 8 µVrms (stretch 4) | 3.89 µVrms | 4.12 µVrms, ff_hot (diagnostic 4.15) |
-| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 78.6 dB | 75.3 dB, ss_cold (diagnostic band) |
+| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 78.6 dB | 75.3 dB, ss_cold (diagnostic band). sf_cold_low, not sampled, reads lower |
 | Input offset, mean ± 3σ of 30 samples | ±3 mV | 1.24 mV | 1.25 mV, ss_cold |
 | High-pass corner, monitoring band | 0.2 to 0.53 Hz (≤ 1 Hz) | 0.301 Hz | 0.279 to 0.389 Hz |
 | High-pass corner, diagnostic band | 5 to 50 mHz (≤ 1 Hz) | 28.2 mHz | 28.2 to 35.3 mHz |
@@ -83,12 +83,12 @@ SIGNOFF PASS. The planted layout fault (a PMOS cascode's n-well on vdd) is caugh
 
 | Port | Direction | Function |
 |---|---|---|
-| inp, inn | in | Electrode inputs, any DC level from 0 V to VDD |
+| inp, inn | in | Electrode inputs, any DC level from 0 V to VDD, with a 50 Hz common-mode interferer of up to 150 mV peak. At 300 mV peak the gain falls and the output distorts |
 | outp, outn | out | Differential output at vcm, into 2 pF sampling capacitors |
-| vcm | in | Output common-mode reference, 0.9 V, drives gates only |
+| vcm | in | Output common-mode reference, 0.9 V, drives gates only. The CMRR figures hold at 0.9 V, and a vcm some tens of millivolts high takes the worst sample at sf_cold_low under 60 dB |
 | ibias | in | 1 µA reference current into the pin |
 | settle_n | in | Fast settle, active low, held low for 20 ms after power-up and after an overload |
-| hp_mode | in | High-pass band, static CMOS level: low for the diagnostic band (5 to 50 mHz), high for the monitoring band (0.2 to 0.53 Hz) |
+| hp_mode | in | High-pass band, static CMOS level: low for the diagnostic band (5 to 50 mHz), high for the monitoring band (0.2 to 0.53 Hz). With mismatch the monitoring corner can rise above 0.53 Hz, though not to 1 Hz, at ss, 1.62 V, 0 °C with low passives |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Using it
