@@ -45,7 +45,7 @@ ss_cold and ff_hot only. The table gives the monitoring band unless it names the
 | Transient gain at 10 Hz, every corner | 40 dB ±0.3 dB | 39.989 dB | 39.984 dB, sf_cold_low |
 | OTA DC gain | ≥ 85 dB | 111.0 dB | 105.6 dB, sf_cold_low 0 °C |
 | Input noise, 0.5 to 250 Hz (.noise) | ≤ 8 µVrms (stretch 4) | 3.89 µVrms | 4.12 µVrms, ff_hot (diagnostic 4.15) |
-| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 78.6 dB | 75.3 dB, ss_cold (diagnostic band). sf_cold_low, not sampled, reads lower |
+| CMRR at 50 Hz, worst of 30 samples | ≥ 60 dB (stretch 80) | 78.6 dB | 75.3 dB, ss_cold (diagnostic band), lower at sf_cold_low |
 | Input offset, mean ± 3σ of 30 samples | ±3 mV | 1.24 mV | 1.25 mV, ss_cold |
 | High-pass corner, monitoring band | 0.2 to 0.53 Hz (≤ 1 Hz) | 0.301 Hz | 0.279 to 0.389 Hz |
 | High-pass corner, diagnostic band | 5 to 50 mHz (≤ 1 Hz) | 28.2 mHz | 28.2 to 35.3 mHz |
